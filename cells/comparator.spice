@@ -1,0 +1,3 @@
+* comparator (stub, replaced by the block design)
+.subckt comparator a vss
+.ends

@@ -1,0 +1,3 @@
+* divider (stub, replaced by the block design)
+.subckt divider a vss
+.ends

@@ -1,0 +1,3 @@
+* driver_pre (stub, replaced by the block design)
+.subckt driver_pre a vss
+.ends

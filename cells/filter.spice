@@ -1,0 +1,3 @@
+* filter (stub, replaced by the block design)
+.subckt filter a vss
+.ends

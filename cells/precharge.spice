@@ -1,0 +1,3 @@
+* precharge (stub, replaced by the block design)
+.subckt precharge a vss
+.ends

@@ -1,0 +1,3 @@
+* pulsegen (stub, replaced by the block design)
+.subckt pulsegen a vss
+.ends

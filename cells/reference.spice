@@ -1,0 +1,3 @@
+* reference (stub, replaced by the block design)
+.subckt reference a vss
+.ends

@@ -1,0 +1,3 @@
+* tank (stub, replaced by the block design)
+.subckt tank a vss
+.ends

@@ -1,0 +1,3 @@
+* tgate (stub, replaced by the block design)
+.subckt tgate a vss
+.ends
