@@ -1,0 +1,59 @@
+# sailclock
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/sailclock.toml
+PYTHON  ?= python3
+C ?= tt
+V ?= 1.80
+T ?= 27
+
+# Corner name from process, supply and temperature
+CORNER = $(C)_$(subst -,m,$(T))C_$(subst .,v,$(V))
+
+include benches/macro/cosim.mk
+
+.PHONY: all typ corner wake reference check test signoff sweep cal layout clean
+
+all: build/cosim/cal.vvp
+
+# Whole macro at typical
+typ: all
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt_27C_1v80 | tee build/typ.log
+	@grep -E "^macro tt_27C_1v80:" build/typ.log | tr ' ' '\n' | grep -E "^(saving_pct|slew_ps|slew_rise_ps|slew_fall_ps|tank_v|tank_error_pct|trim_code)="
+
+# One corner, with the comparator's short mismatch run
+corner: all
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) comparator --corner $(CORNER) --samples 5
+
+# Power-down and wake-up, phase sweep of the release
+wake:
+	$(SIGNOFF) sim $(CONFIG) pulsegen_pd --corner tt_27C_1v80
+
+# Reference sized to the macro's slew at typical
+reference:
+	mkdir -p build
+	$(PYTHON) benches/reference/size.py
+
+# Feasibility sweep of the last stage and gate
+sweep:
+	$(PYTHON) benches/sweep/feasibility.py --out build/sweep
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+
+cal:
+	@echo "make cal: the behavioural model (model/sailclock_model.sv) and its calibration run are not built yet" >&2
+	@exit 1
+
+layout:
+	@echo "make layout: the core layout script (layout/core.py) and signoff/core.toml are not built yet" >&2
+	@exit 1
+
+clean:
+	rm -rf build

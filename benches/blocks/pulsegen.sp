@@ -1,0 +1,105 @@
+Pulse generator and last stage bench
+
+.param code=8
+.param period=2n
+.param cycle=3
+
+* Supply through package
+vsource supply 0 {vdd}
+rsupply supply supply_l 1
+lsupply supply_l vdd 0.5n
+cdecouple vdd 0 100p
+
+* Clock at 500 MHz through 50 Ohm
+vclock clock_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0 2n 0) r=0
+rclock clock_source clk 50
+
+* Trim code through 1 kOhm
+vtrim0 trim0_source 0 {vdd*floor(code-2*floor(code/2))}
+vtrim1 trim1_source 0 {vdd*floor(code/2-2*floor(code/4))}
+vtrim2 trim2_source 0 {vdd*floor(code/4-2*floor(code/8))}
+vtrim3 trim3_source 0 {vdd*floor(code/8-2*floor(code/16))}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+vpd pd 0 0
+
+* Timing blocks and last stage
+xpulse clk pd trim0 trim1 trim2 trim3 drive_up drive_dn win_r win_fb pre pre_b vdd 0 pulsegen
+xpre drive_up drive_dn up_n dn vdd 0 driver_pre
+xout up_n dn out vdd 0 driver_out
+xgate out tank win_r win_fb vdd 0 tgate
+xtank tank 0 tank
+.ic v(tank)={vdd/2}
+
+* Precharge held off, mid-rail through 100 kOhm
+vhalf half_source 0 {vdd/2}
+rhalf half_source half 100k
+xhold tank half pre pre_b vdd 0 precharge
+
+* Wire loads of the macro
+cwire_up up_n 0 25f
+cwire_dn dn 0 25f
+cwire_win_r win_r 0 25f
+cwire_win_fb win_fb 0 25f
+cwire_pre pre 0 10f
+cwire_pre_b pre_b 0 10f
+cwire_out out 0 20f
+cwire_tank tank 0 20f
+
+* Spine, four sections
+rspine1 out spine1 6.25
+cspine1 spine1 0 0.3p
+rspine2 spine1 spine2 6.25
+cspine2 spine2 0 0.3p
+rspine3 spine2 spine3 6.25
+cspine3 spine3 0 0.3p
+rspine4 spine3 far 6.25
+cspine4 far 0 0.3p
+
+.tran 1p 10n
+
+* Measure the fourth cycle from its clk edges at mid-rail
+* Dead times and windows are taken between mid-rail crossings of the gate nets.
+.param start='cycle*period+0.5n'
+.param start_fall='start+period/2'
+.param half_vdd='vdd/2'
+.meas tran dead_r1 trig v(dn) val=half_vdd fall=1 td=start targ v(win_r) val=half_vdd rise=1 td=start
+.meas tran dead_r2 trig v(win_r) val=half_vdd fall=1 td=start targ v(up_n) val=half_vdd fall=1 td=start
+.meas tran dead_f1 trig v(up_n) val=half_vdd rise=1 td=start_fall targ v(win_fb) val=half_vdd fall=1 td=start_fall
+.meas tran dead_f2 trig v(win_fb) val=half_vdd rise=1 td=start_fall targ v(dn) val=half_vdd rise=1 td=start_fall
+.meas tran win_r trig v(win_r) val=half_vdd rise=1 td=start targ v(win_r) val=half_vdd fall=1 td=start
+.meas tran win_f trig v(win_fb) val=half_vdd fall=1 td=start_fall targ v(win_fb) val=half_vdd rise=1 td=start_fall
+.meas tran delay_r trig v(clk) val=half_vdd rise=1 td=start targ v(far) val=half_vdd rise=1 td=start
+.meas tran delay_f trig v(clk) val=half_vdd fall=1 td=start_fall targ v(far) val=half_vdd fall=1 td=start_fall
+.meas tran slew_rise trig v(far) val='0.1*vdd' rise=1 td=start targ v(far) val='0.9*vdd' rise=1 td=start
+.meas tran slew_fall trig v(far) val='0.9*vdd' fall=1 td=start_fall targ v(far) val='0.1*vdd' fall=1 td=start_fall
+.meas tran high_time trig v(far) val=half_vdd rise=1 td=start targ v(far) val=half_vdd fall=1 td=start_fall
+.meas tran hand_r_v find v(out) when v(up_n)=half_vdd fall=1 td=start
+.meas tran hand_f_v find v(out) when v(dn)=half_vdd rise=1 td=start_fall
+.meas tran win_r_edge trig v(win_r) val='0.2*vdd' rise=1 td=start targ v(win_r) val='0.8*vdd' rise=1 td=start
+.meas tran win_fb_edge trig v(win_fb) val='0.8*vdd' fall=1 td=start_fall targ v(win_fb) val='0.2*vdd' fall=1 td=start_fall
+.meas tran win_r_top max v(win_r) from=start to='start+period'
+.meas tran win_fb_bottom min v(win_fb) from=start_fall to='start_fall+period'
+
+* Report in ps and percent
+* Gate edges are taken from 20 to 80% because the windows may not reach the rails.
+.meas tran dead_r1_ps param='1e12*dead_r1'
+.meas tran dead_r2_ps param='1e12*dead_r2'
+.meas tran dead_f1_ps param='1e12*dead_f1'
+.meas tran dead_f2_ps param='1e12*dead_f2'
+.meas tran win_r_ps param='1e12*win_r'
+.meas tran win_f_ps param='1e12*win_f'
+.meas tran delay_r_ps param='1e12*delay_r'
+.meas tran delay_f_ps param='1e12*delay_f'
+.meas tran slew_rise_ps param='1e12*slew_rise'
+.meas tran slew_fall_ps param='1e12*slew_fall'
+.meas tran duty_pct param='100*high_time/period'
+.meas tran hand_r param='100*hand_r_v/vdd'
+.meas tran hand_f param='100*hand_f_v/vdd'
+.meas tran win_r_edge_ps param='1e12*win_r_edge'
+.meas tran win_fb_edge_ps param='1e12*win_fb_edge'
+.meas tran win_r_top_pct param='100*win_r_top/vdd'
+.meas tran win_fb_bottom_pct param='100*win_fb_bottom/vdd'
+.end

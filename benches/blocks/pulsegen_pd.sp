@@ -1,0 +1,89 @@
+Pulse generator power-down bench
+
+.param code=8
+.param period=2n
+.param assert_time=5.8n
+.param release_phase=1.2n
+.param release_time='16*period+release_phase'
+
+* Supply through package
+vsource supply 0 {vdd}
+rsupply supply supply_l 1
+lsupply supply_l vdd 0.5n
+cdecouple vdd 0 100p
+
+* Clock at 500 MHz through 50 Ohm
+vclock clock_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0 2n 0) r=0
+rclock clock_source clk 50
+
+* Trim code through 1 kOhm
+vtrim0 trim0_source 0 {vdd*floor(code-2*floor(code/2))}
+vtrim1 trim1_source 0 {vdd*floor(code/2-2*floor(code/4))}
+vtrim2 trim2_source 0 {vdd*floor(code/4-2*floor(code/8))}
+vtrim3 trim3_source 0 {vdd*floor(code/8-2*floor(code/16))}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+
+* Power-down asserted in a low phase, released at a set phase
+vpd pd_source 0 pwl(0 0 {assert_time} 0 {assert_time+50p} {vdd} {release_time} {vdd} {release_time+50p} 0)
+rpd pd_source pd 50
+
+* Timing blocks and last stage
+xpulse clk pd trim0 trim1 trim2 trim3 drive_up drive_dn win_r win_fb pre pre_b vdd 0 pulsegen
+xpre drive_up drive_dn up_n dn vdd 0 driver_pre
+xout up_n dn out vdd 0 driver_out
+xgate out tank win_r win_fb vdd 0 tgate
+xtank tank 0 tank
+.ic v(tank)={vdd/2}
+
+* Precharge to mid-rail through 100 kOhm
+vhalf half_source 0 {vdd/2}
+rhalf half_source half 100k
+xhold tank half pre pre_b vdd 0 precharge
+
+* Wire loads of the macro
+cwire_up up_n 0 25f
+cwire_dn dn 0 25f
+cwire_win_r win_r 0 25f
+cwire_win_fb win_fb 0 25f
+cwire_pre pre 0 10f
+cwire_pre_b pre_b 0 10f
+cwire_out out 0 20f
+cwire_tank tank 0 20f
+
+* Spine, four sections
+rspine1 out spine1 6.25
+cspine1 spine1 0 0.3p
+rspine2 spine1 spine2 6.25
+cspine2 spine2 0 0.3p
+rspine3 spine2 spine3 6.25
+cspine3 spine3 0 0.3p
+rspine4 spine3 far 6.25
+cspine4 far 0 0.3p
+
+.tran 2p {16*period+release_phase+10n}
+
+* Average supply current over 20 ns of power-down with clk running
+.param quiet_start='assert_time+6n'
+.param quiet_end='quiet_start+20n'
+.meas tran supply_avg avg i(vsource) from=quiet_start to=quiet_end
+.meas tran pd_current_ua param='-1e6*supply_avg'
+
+* State held in power-down
+.meas tran out_pd find v(out) at=quiet_end
+.meas tran win_r_pd find v(win_r) at=quiet_end
+.meas tran win_fb_pd find v(win_fb) at=quiet_end
+.meas tran pre_pd find v(pre) at=quiet_end
+.meas tran clock_front_top max v(xpulse.clk_front) from=quiet_start to=quiet_end
+.meas tran out_pd_pct param='100*out_pd/vdd'
+.meas tran win_fb_pd_pct param='100*win_fb_pd/vdd'
+.meas tran clock_front_top_pct param='100*clock_front_top/vdd'
+
+* First output pulse after release
+.meas tran first_rise when v(out)='vdd/2' rise=1 td=release_time
+.meas tran first_pulse trig v(out) val='vdd/2' rise=1 td=release_time targ v(out) val='vdd/2' fall=1 td=release_time
+.meas tran first_pulse_ps param='1e12*first_pulse'
+.meas tran wake_ns param='1e9*(first_rise-release_time)'
+.end

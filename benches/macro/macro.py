@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+"""sailclock macro bench."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from sailclock import measure  # noqa: E402
+
+PERIOD = 2e-9
+CAL_PERIOD = 10e-9
+MEASURED_CYCLES = 20
+SETTLING = 70e-9
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(f"macro: {text}", flush=True)
+
+
+def header(folder):
+    pdk = os.environ["PDK_ROOT"]
+    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    # The levels above the leaf cells are not listed in the configuration, so they come in here
+    lines += [f'.include "{ROOT}/cells/core.spice"', f'.include "{ROOT}/cells/sailclock.spice"']
+    lines += [f'.include "{pdk}/{KIT_CELLS}"']
+    return "\n".join(lines) + "\n"
+
+
+def supply(name, node):
+    return (f"Vsup_{name} sup_{name} 0 {{vdd}}\nRsup_{name} sup_{name} sup_{name}_r 1\n"
+            f"Lsup_{name} sup_{name}_r {node} 0.5n\nCdec_{name} {node} 0 100p\n")
+
+
+def clock(name, node, start):
+    return (f"Vclk_{name} clk_{name}_src 0 pulse(0 {{vdd}} {start} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})\n"
+            f"Rclk_{name} clk_{name}_src {node} 50\n")
+
+
+def spine(name, near):
+    text, node = "", near
+    for section in range(4):
+        far = f"{name}_far" if section == 3 else f"{name}_s{section}"
+        text += f"Rspine_{name}{section} {node} {far} 6.25\nCwire_{name}{section} {far} 0 0.05p\nCsink_{name}{section} {far} 0 0.25p\n"
+        node = far
+    return text
+
+
+def kit(cell, instance, pins, supply_node):
+    """A kit standard cell, pins in its port order with the supplies filled in."""
+    ports = {"VGND": "0", "VNB": "0", "VPB": supply_node, "VPWR": supply_node}
+    return f"X{instance} " + " ".join(ports.get(pin, pins.get(pin, "")) for pin in KIT_PORTS[cell]) + f" sky130_fd_sc_hd__{cell}\n"
+
+
+KIT_PORTS = {
+    "buf_2": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "dfrtp_1": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+    "dlclkp_1": ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"],
+}
+
+
+def run_spice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log(f"running {path.name}")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({errors[:2]}); see {folder / (name + '.log')}")
+    found = {}
+    for line in re.findall(r"^RESULT (.*)$", done.stdout, re.M):
+        for key, value in re.findall(r"(\w+)=(\S+)", line):
+            found[key.lower()] = float(value)
+    return found
+
+
+def compile_search(folder, settle):
+    pdk = os.environ["PDK_ROOT"]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "cal_cosim", f"-Pcal_cosim.SETTLE={settle}",
+               "-o", str(folder / "cal.vvp"), str(ROOT / "benches/macro/cal_cosim.sv"), str(ROOT / "rtl/sailclock_cal.sv"),
+               f"{pdk}/{KIT_VERILOG}/primitives.v", f"{pdk}/{KIT_VERILOG}/sky130_fd_sc_hd.v"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError("iverilog failed: " + done.stderr[-500:])
+
+
+def calibrate_deck(folder, vdd, end, save_from):
+    text = f"sailclock macro and reference, calibrated\n{header(folder)}"
+    text += supply("mac", "vdd_mac") + supply("ref", "vdd_ref") + supply("log", "vdd_log")
+    text += clock("mac", "clk_mac", 1e-9) + clock("ref", "clk_ref", 1e-9)
+    text += "Xmac clk_mac mac_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 vdd_mac 0 sailclock\n" + spine("mac", "mac_out")
+    text += "Xref clk_ref ref_out vdd_ref 0 reference\n" + spine("ref", "ref_out")
+
+    # Search logic in Icarus, bridged through kit buffers on its own supply
+    text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
+    text += "Vrst rst_n 0 pwl(0 0 12n 0 12.1n {vdd})\nVstart start 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0)\n"
+    text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n" + kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_log")
+    text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_log")
+    text += "acal_adc [cal_clk rst_n start pd_in cmp_out_log] [cal_clk_d rst_n_d start_d pd_d cmp_out_d] cal_adc\n"
+    text += "acal [cal_clk_d rst_n_d start_d pd_d cmp_out_d] [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] cal_search\n"
+    text += "acal_dac [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] [trim3_l trim2_l trim1_l trim0_l cmp_clk_l done] cal_dac\n"
+    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)\n"
+    text += '.model cal_search d_cosim simulation="ivlng" sim_args=["cal.vvp"]\n'
+    text += ".model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
+    for pin in ("trim0", "trim1", "trim2", "trim3", "cmp_clk"):
+        text += kit("buf_2", f"b{pin}", {"A": f"{pin}_l", "X": pin}, "vdd_log")
+
+    # Start with the tank and its sense at mid-rail
+    text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
+    text += ".save v(clk_mac) v(clk_ref) v(mac_far) v(ref_far) v(sup_mac) i(vsup_mac) v(sup_ref) i(vsup_ref)\n"
+    text += ".save v(clk_mac_src) i(vclk_mac) v(clk_ref_src) i(vclk_ref) v(vdd_mac) v(xmac.tank) v(xmac.vmid)\n"
+    text += ".save v(done) v(trim0) v(trim1) v(trim2) v(trim3)\n"
+    text += f"""
+.tran 5p {end} {save_from}
+.control
+run
+meas tran t_done when v(done)={vdd / 2} rise=1
+meas tran code0 find v(trim0) at={end}
+meas tran code1 find v(trim1) at={end}
+meas tran code2 find v(trim2) at={end}
+meas tran code3 find v(trim3) at={end}
+echo RESULT t_done=$&t_done
+echo RESULT code0=$&code0 code1=$&code1 code2=$&code2 code3=$&code3
+let isup_mac = -i(vsup_mac)
+let isup_ref = -i(vsup_ref)
+let iclk_mac = -i(vclk_mac)
+let iclk_ref = -i(vclk_ref)
+let vsup_mac = v(sup_mac)
+let vsup_ref = v(sup_ref)
+let vclk_mac = v(clk_mac_src)
+let vclk_ref = v(clk_ref_src)
+let clk_mac = v(clk_mac)
+let clk_ref = v(clk_ref)
+let out_mac = v(mac_far)
+let out_ref = v(ref_far)
+let vdd_mac = v(vdd_mac)
+let tank = v(xmac.tank)
+let vmid = v(xmac.vmid)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata calibrate.txt clk_mac clk_ref out_mac out_ref vsup_mac isup_mac vsup_ref isup_ref vclk_mac iclk_mac vclk_ref iclk_ref vdd_mac tank vmid
+.endc
+.end
+"""
+    return text
+
+
+def wake_deck(folder, vdd, code, pd_start, release, end):
+    text = f"sailclock power-down and wake-up\n{header(folder)}"
+    text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
+    text += "Xmac clk_mac mac_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 vdd_mac 0 sailclock\n" + spine("mac", "mac_out")
+    text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
+
+    # Found code held in kit flip-flops on the macro supply, loaded once at 2 ns
+    text += "Vload load 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)\n"
+    for bit in range(4):
+        level = "vdd_mac" if code >> bit & 1 else "0"
+        text += kit("dfrtp_1", f"hold{bit}", {"CLK": "load", "D": level, "RESET_B": "vdd_mac", "Q": f"trim{bit}"}, "vdd_mac")
+
+    # The search's clock gate stays closed on a running cal_clk
+    text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
+    text += kit("dlclkp_1", "gate", {"CLK": "cal_clk", "GATE": "0", "GCLK": "gclk"}, "vdd_mac")
+    text += "Rcmp cmp_clk 0 1k\n"
+
+    # pd through a kit buffer on the macro supply
+    text += f"Vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start + 50e-12} {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\nRpd pd_src pd_in 50\n"
+    text += kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_mac")
+    text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
+    text += ".save v(clk_mac) v(mac_far) i(vsup_mac) v(vdd_mac) v(xmac.tank)\n"
+    text += f"""
+.tran 5p {end}
+.control
+run
+let clk_mac = v(clk_mac)
+let out_mac = v(mac_far)
+let isup_mac = -i(vsup_mac)
+let vdd_mac = v(vdd_mac)
+let tank = v(xmac.tank)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wake.txt clk_mac out_mac isup_mac vdd_mac tank
+echo RESULT finished=1
+.endc
+.end
+"""
+    return text
+
+
+def figures(text):
+    return dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M))
+
+
+def run_measure(arguments):
+    done = subprocess.run([sys.executable, "-m", "sailclock.measure", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError("measure failed: " + (done.stderr or done.stdout)[-800:])
+    return figures(done.stdout)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    settle = int(os.environ.get("SAILCLOCK_SETTLE", "16"))
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
+    compile_search(folder, settle)
+
+    # Calibrate, settle three tank time constants, measure 20 cycles
+    search_end = 60e-9 + 4 * (settle + 2) * CAL_PERIOD
+    end = search_end + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
+    found = run_spice(folder, "calibrate", calibrate_deck(folder, vdd, end, search_end - 250e-9))
+    code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
+    start = found["t_done"] + SETTLING
+    log(f"search done at {found['t_done'] * 1e9:.1f} ns with code {code}")
+    if start + (MEASURED_CYCLES + 1) * PERIOD > end:
+        raise BenchError(f"the search ended at {found['t_done'] * 1e9:.1f} ns, too late for the measured window")
+    active = run_measure([str(folder / "calibrate.txt"), "--vdd", str(vdd), "--start", str(start),
+                          "--cycles", str(MEASURED_CYCLES), "--code", str(code)])
+
+    # Power down with both clocks running, then wake at the phase 300 ps before clk_in falls
+    pd_start, release = 31.2e-9, 131e-9 + PERIOD / 2 - 300e-12
+    wake = run_spice(folder, "wake", wake_deck(folder, vdd, code, pd_start, release, release + 60e-9))
+    sleep = run_measure([str(folder / "wake.txt"), "--vdd", str(vdd), "--mode", "wake", "--pd-start", str(pd_start + 60e-9),
+                         "--pd-end", str(release - 1e-9), "--release", str(release)])
+    del wake
+
+    # Report
+    result = dict(active)
+    result.update(sleep)
+    result["trim_code"] = code
+    result["t_done_ns"] = found["t_done"] * 1e9
+    result["slew_match_pct"] = 100 * (result["ref_slew_ps"] / result["slew_ps"] - 1)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, KeyError) as error:
+        print(f"macro bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+// sailclock trim search
+
+`timescale 1ns/1ps
+
+module sailclock_cal #(
+  parameter int SETTLE  = 16,
+  parameter int RECOVER = 128
+) (
+  input  logic       cal_clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       pd,
+  input  logic       cmp_out,
+  output logic [3:0] trim,
+  output logic       cmp_clk,
+  output logic       done
+);
+
+  localparam int LONGEST = (RECOVER > SETTLE) ? RECOVER : SETTLE;
+  localparam int COUNT_BITS = (LONGEST > 2) ? $clog2(LONGEST) : 1;
+
+  logic                  pd_meta, pd_sync;
+  logic                  start_prev, request, wake_pending;
+  logic                  recovering, settling, strobe;
+  logic [COUNT_BITS-1:0] count;
+  logic [1:0]            bit_index;
+  logic [3:0]            trial, code;
+  logic                  clear_n, enable, gated_clk;
+  logic                  recover_end, settle_end, launch;
+
+  // Synchronise the release of pd, whose assertion acts at once
+  always_ff @(posedge cal_clk or negedge rst_n or posedge pd)
+    if (!rst_n)  {pd_sync, pd_meta} <= 2'b00;
+    else if (pd) {pd_sync, pd_meta} <= 2'b11;
+    else         {pd_sync, pd_meta} <= {pd_meta, 1'b0};
+
+  // Watch start and pd on the free-running clock
+  // A queued start is dropped when pd rises, but a start seen during pd is
+  // kept and runs once the recovery count ends.
+  always_ff @(posedge cal_clk or negedge rst_n)
+    if (!rst_n) begin
+      start_prev   <= 1'b0;
+      request      <= 1'b0;
+      wake_pending <= 1'b0;
+    end else begin
+      start_prev   <= start;
+      request      <= (start && !start_prev) || (request && !launch && !(pd_sync && !wake_pending));
+      wake_pending <= pd_sync || (wake_pending && !recover_end);
+    end
+
+  // Gate the search clock
+  assign enable = !pd_sync && (request || wake_pending || recovering || settling || strobe);
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .GCLK (gated_clk),
+    .GATE (enable),
+    .CLK  (cal_clk)
+  );
+
+  // Decode the step ends
+  assign recover_end = recovering && (count == COUNT_BITS'(RECOVER - 1));
+  assign settle_end  = settling && (count == COUNT_BITS'(SETTLE - 1));
+  assign launch      = request && ((!recovering && !settling && !strobe && !wake_pending)
+                                   || recover_end);
+
+  // Run the search, cleared by reset or power-down
+  assign clear_n = rst_n && !pd_sync;
+
+  always_ff @(posedge gated_clk or negedge clear_n)
+    if (!clear_n) begin
+      recovering <= 1'b0;
+      settling   <= 1'b0;
+      strobe     <= 1'b0;
+      count      <= '0;
+      bit_index  <= 2'd3;
+      trial      <= 4'b0000;
+    end else if (launch) begin
+      recovering <= 1'b0;
+      settling   <= 1'b1;
+      count      <= '0;
+      bit_index  <= 2'd3;
+      trial      <= 4'b1000;
+    end else if (wake_pending && !recovering) begin
+      recovering <= 1'b1;
+      count      <= '0;
+    end else if (recover_end) begin
+      recovering <= 1'b0;
+    end else if (settle_end) begin
+      settling   <= 1'b0;
+      strobe     <= 1'b1;
+    end else if (strobe) begin
+      // Sample cmp_out on the edge that ends the strobe, a full cycle after
+      // the comparator was fired.
+      strobe            <= 1'b0;
+      trial[bit_index]  <= !cmp_out;
+      if (bit_index != 2'd0) begin
+        settling              <= 1'b1;
+        count                 <= '0;
+        bit_index             <= bit_index - 2'd1;
+        trial[bit_index - 1]  <= 1'b1;
+      end
+    end else if (recovering || settling) begin
+      count <= count + 1'b1;
+    end
+
+  // Keep the last completed code
+  // Reset to mid-scale (1000) so an untrimmed macro starts at the middle code.
+  always_ff @(posedge gated_clk or negedge rst_n)
+    if (!rst_n) begin
+      code <= 4'b1000;
+      done <= 1'b0;
+    end else if (launch) begin
+      done <= 1'b0;
+    end else if (strobe && bit_index == 2'd0) begin
+      code <= {trial[3:1], !cmp_out};
+      done <= 1'b1;
+    end
+
+  assign trim    = (settling || strobe) ? trial : code;
+  assign cmp_clk = strobe;
+
+endmodule

@@ -1,0 +1,1 @@
+"""sailclock bench tools."""

@@ -1,0 +1,68 @@
+# sailclock
+
+sailclock is a switched-capacitor quasi-adiabatic clock driver macro for 500 MHz
+clock spines on SKY130 (1.62 to 1.98 V, -40 to 100 C). It drives a spine of
+1 pF of sinks and 0.2 pF of wire. On each output edge a transmission gate first
+ties the spine to a 20 pF tank held near VDD/2, and only then does the last
+buffer stage finish the edge, so the supply delivers only the part of the swing
+above the hand-over level. A 4-bit trim of the falling-edge window balances the
+tank at mid-rail. A StrongARM comparator and a successive-approximation search
+set the trim, and precharge switches hold the tank at mid-rail in power-down.
+
+```
+ clk_in --> pulsegen (front gate, pd synchroniser, latch clock gate,
+ pd     -->           windows, 4 starved trim stages) --+-- win_r, win_fb ----------+
+ trim[3:0] -->                                          +-- drive_up, drive_dn      |
+                                                        |                           |
+                              driver_pre (tapered) <----+                           |
+                                 | up_n, dn                                         |
+                 +---------------v------ sailclock_core ----------------------------v--+
+                 | driver_out (split gates) ---- out -------------------------------------> clk_out
+                 | tgate (nfet_01v8_lvt on rising, pfet_01v8 on falling) between out, tank |
+                 | tank (20 x 1 pF cap_mim_m3_1)     precharge (pre, pre_b) tank to vmid   |
+                 +--------------------------------------------------|-------------------+
+ divider (res_high_po, 2 pF) -- vmid -------------------------------+
+ tank -- filter (10 kOhm, 2 pF) --> comparator (StrongARM, cmp_clk) <-- vmid --> cmp_out
+ cmp_out --> sailclock_cal (rtl/sailclock_cal.sv) --> trim[3:0], cmp_clk
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and its `ivlng`
+code model, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off command. `signoff` is a tool the project needs and does not
+contain; only a run that ends in `SIGNOFF PASS` is signed off.
+
+| Command | What it runs |
+|---|---|
+| `make typ` | the whole macro and the reference at tt, 1.8 V, 27 C; prints saving, slew and tank voltage |
+| `make corner C=ss V=1.62 T=-40` | the macro bench at one corner of the configuration, and the comparator's 5-sample mismatch run |
+| `make wake` | the pulse generator and core through power-down and wake-up, with the release swept over a period |
+| `make reference` | sizes the reference driver to the macro's slew at typical and rewrites `cells/reference.spice` |
+| `make sweep` | the feasibility sweep of the last stage and transmission gate |
+| `make check` | the tests (`pytest`), then `signoff run signoff/sailclock.toml`; this is the test command that CI runs |
+| `make cal`, `make layout` | not built yet; each stops with a message that names what is missing |
+
+CI (`.ci/run`) installs its Python packages, prints `signoff/pending` and runs
+`make check`. CI_TIME
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `core.spice` and `sailclock.spice` are the levels above |
+| `rtl/` | `sailclock_cal.sv`, the trim search |
+| `benches/` | the macro bench (`macro/`), block benches (`blocks/`), the reference sizer and the feasibility sweep |
+| `sailclock/` | `measure.py`, the bench's measurement module |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | datasheet, design review, failures, attempts |
+
+## Status
+
+Open items stand in `signoff/pending`, which CI prints. The behavioural model,
+the logic bench and flow, and the drawn core are not built yet.
