@@ -26,9 +26,9 @@ corner: all
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) comparator --corner $(CORNER) --samples 5
 
-# Power-down and wake-up, phase sweep of the release
+# Power-down and wake-up, release swept over a period of clk_in
 wake:
-	$(SIGNOFF) sim $(CONFIG) pulsegen_pd --corner tt_27C_1v80
+	$(SIGNOFF) sim $(CONFIG) pulsegen_pd --corner tt_27C_1v80 --at release_phase=0.1e-9,0.5e-9,0.9e-9,1.2e-9,1.5e-9,1.9e-9
 
 # Reference sized to the macro's slew at typical
 reference:

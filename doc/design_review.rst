@@ -54,9 +54,9 @@ Second review
 | S1 | The saving row passes against a reference     | The macro bench prints both worse-edge slews    | Project row slew_match at tt_27C_1v80          |
 |    | faster than the macro once the macro slows    | and their mismatch (slew_match_pct)             |                                                |
 +----+-----------------------------------------------+-------------------------------------------------+------------------------------------------------+
-| S2 | Releasing pd just before clk_in falls can     | pd reaches the latch gate through two flops on  | pulsegen_pd bench, release phase swept over a  |
-|    | send a runt pulse or leave the latch          | the front-gated clock; the front gate closes    | period; the macro wake deck releases 300 ps    |
-|    | metastable                                    | only after the latch has closed                 | before clk_in falls                            |
+| S2 | Releasing pd just before clk_in falls can     | pd reaches the latch gate through two flops on  | Project row wake_first_pulse: pulsegen_pd      |
+|    | send a runt pulse or leave the latch          | the front-gated clock; the front gate closes    | released at six phases, four corners; the      |
+|    | metastable                                    | only after the latch has closed                 | macro wake deck releases 300 ps before a fall  |
 +----+-----------------------------------------------+-------------------------------------------------+------------------------------------------------+
 | S3 | The pre-driver sees raw pd and clk_in and can | driver_pre takes timed commands (drive_up,      | Port list of driver_pre; pulsegen bench        |
 |    | cut the high phase short                      | drive_dn) from the pulse generator and alone    |                                                |

@@ -65,3 +65,16 @@ cannot swing a window much shorter than 80 ps, so codes 0 to 3 give no falling
 window at typical (code 4 gives 34 ps, code 8 112 ps, code 15 152 ps, from
 ``signoff sim signoff/sailclock.toml pulsegen --corner tt_27C_1v80 --at code=N``,
 schematic). This is open and listed in ``signoff/pending``.
+
+Rising window collapses at ss, -40 C
+------------------------------------
+
+The window edges pass through buffers whose first stage is drawn with a long
+channel (0.25 and 0.3 um) to set the windows at typical. Long and short channels
+do not slow alike, so the rising window is 98 ps at typical, 151 ps at
+ss, 100 C and zero at ss, -40 C, where its gate reaches only 29% of VDD
+(``signoff sim signoff/sailclock.toml pulsegen --corner C``, schematic). The
+tank then charges towards VDD and the search ends at code 0. Equal long channels
+on both edges were tried and did not track either. The fix is open: the window
+edges must come from short-channel stages of one structure, and the window gate
+must swing within the window. It is listed in ``signoff/pending``.
