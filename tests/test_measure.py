@@ -191,38 +191,17 @@ def test_load_accepts_voltage_names(tmp_path):
     assert measure.load(path)["tank"] == pytest.approx([0.9, 0.91])
 
 
-def test_load_rejects_garbled_line(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("time tank\n0 0.9\n1e-9 0.9x1\n2e-9 0.92\n", ":3:"),
+    ("time tank\n0 0.9\n1e-9\n2e-9 0.92\n", "fields"),
+    ("time tank\n0 0.9\n1e-9 nan\n2e-9 0.92\n", "not finite"),
+    ("", "empty"),
+    ("time tank\n", "fewer than two data lines"),
+], ids=["garbled", "short", "nan", "empty", "header_only"])
+def test_load_rejects_bad_input(tmp_path, text, message):
     path = tmp_path / "a.txt"
-    path.write_text("time tank\n0 0.9\n1e-9 0.9x1\n2e-9 0.92\n")
-    with pytest.raises(MeasureError, match=":3:"):
-        measure.load(path)
-
-
-def test_load_rejects_short_line(tmp_path):
-    path = tmp_path / "a.txt"
-    path.write_text("time tank\n0 0.9\n1e-9\n2e-9 0.92\n")
-    with pytest.raises(MeasureError, match="fields"):
-        measure.load(path)
-
-
-def test_load_rejects_nan(tmp_path):
-    path = tmp_path / "a.txt"
-    path.write_text("time tank\n0 0.9\n1e-9 nan\n2e-9 0.92\n")
-    with pytest.raises(MeasureError, match="not finite"):
-        measure.load(path)
-
-
-def test_load_rejects_empty_file(tmp_path):
-    path = tmp_path / "a.txt"
-    path.write_text("")
-    with pytest.raises(MeasureError, match="empty"):
-        measure.load(path)
-
-
-def test_load_rejects_header_only(tmp_path):
-    path = tmp_path / "a.txt"
-    path.write_text("time tank\n")
-    with pytest.raises(MeasureError):
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
         measure.load(path)
 
 
