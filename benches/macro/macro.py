@@ -230,10 +230,9 @@ def main():
 
     # Power down with both clocks running, then wake at the phase 300 ps before clk_in falls
     pd_start, release = 31.2e-9, 131e-9 + PERIOD / 2 - 300e-12
-    wake = run_spice(folder, "wake", wake_deck(folder, vdd, code, pd_start, release, release + 60e-9))
+    run_spice(folder, "wake", wake_deck(folder, vdd, code, pd_start, release, release + 60e-9))
     sleep = run_measure([str(folder / "wake.txt"), "--vdd", str(vdd), "--mode", "wake", "--pd-start", str(pd_start + 60e-9),
                          "--pd-end", str(release - 1e-9), "--release", str(release)])
-    del wake
 
     # Report
     result = dict(active)
