@@ -75,6 +75,21 @@ def pwl(name, node, edges, vdd, rise=30e-12):
     return f"V{name} {node}_i 0 pwl({body})\nR{name} {node}_i {node} 50\n"
 
 
+def control(vdd, start, energies, extra=(), results=()):
+    """Run, integrate the named powers over two whole periods, and time the third edge pair at the far end."""
+    t0, t1 = start + 2 * PERIOD, start + (CYCLES - 1) * PERIOD
+    lines = [f".tran 2p {start + CYCLES * PERIOD}", ".control", "run"]
+    for name, expression in energies:
+        lines += [f"let p_{name} = {expression}", f"meas tran e_{name} integ p_{name} from={t0} to={t1}"]
+    lines += list(extra)
+    lines += [f"meas tran tr1 when v(far)={0.1 * vdd} rise=3", f"meas tran tr9 when v(far)={0.9 * vdd} rise=3",
+              f"meas tran tf9 when v(far)={0.9 * vdd} fall=3", f"meas tran tf1 when v(far)={0.1 * vdd} fall=3"]
+    names = list(results) + [f"e_{name}" for name, _ in energies] + ["tr1", "tr9", "tf9", "tf1"]
+    echo = " ".join(name if "=" in name else f"{name}=$&{name}" for name in names)
+    lines += [f"echo RESULT {echo}", ".endc", ".end", ""]
+    return "\n" + "\n".join(lines)
+
+
 def macro_deck(corner, tg_n, tg_p, window, dead, stage_n, gating):
     process, vdd, temp, _ = CORNERS[corner]
     stage_p = 2.5 * stage_n
@@ -106,24 +121,10 @@ def macro_deck(corner, tg_n, tg_p, window, dead, stage_n, gating):
     text += fet("on", "n", "out", "dn", "0", "0", stage_n) + fet("op", "p", "out", "up_n", "vddm", "vddm", stage_p)
     text += fet("tn", "nl", "out", "win_r", "tank", "0", tg_n) + fet("tp", "p", "out", "win_fb", "tank", "vddm", tg_p)
     text += f"Vtank tank tankc 0\nCtank tankc 0 2n ic={vdd / 2}\n.ic v(tankc)={vdd / 2}\n" + spine("sm", "out", "far")
-    t0, t1 = start + 2 * PERIOD, start + (CYCLES - 1) * PERIOD
-    text += f"""
-.tran 2p {start + CYCLES * PERIOD}
-.control
-run
-let p_sup = -v(vm_src)*i(vvm)
-meas tran e_sup integ p_sup from={t0} to={t1}
-meas tran q_tank integ i(vtank) from={t0} to={t1}
-meas tran tr1 when v(far)={0.1 * vdd} rise=3
-meas tran tr9 when v(far)={0.9 * vdd} rise=3
-meas tran tf9 when v(far)={0.9 * vdd} fall=3
-meas tran tf1 when v(far)={0.1 * vdd} fall=3
-meas tran vlo find v(out) when v(up_n)={vdd / 2} fall=3
-meas tran vhi find v(out) when v(dn)={vdd / 2} rise=3
-echo RESULT pre_fj={pre_fj:.2f} e_pj=$&e_sup q_pc=$&q_tank tr1=$&tr1 tr9=$&tr9 tf9=$&tf9 tf1=$&tf1 vlo=$&vlo vhi=$&vhi
-.endc
-.end
-"""
+    text += control(vdd, start, [("sup", "-v(vm_src)*i(vvm)"), ("tank", "i(vtank)")],
+                    [f"meas tran vlo find v(out) when v(up_n)={vdd / 2} fall=3",
+                     f"meas tran vhi find v(out) when v(dn)={vdd / 2} rise=3"],
+                    [f"pre_fj={pre_fj:.2f}", "vlo", "vhi"])
     return text
 
 
@@ -135,30 +136,10 @@ def reference_deck(corner, size):
         t = start + c * PERIOD
         edges += [(t, 1), (t + PERIOD / 2, 0)]
     text = f"* reference point\n{models(corner)}" + supply("vr", "vddr")
-    points = [(0.0, 0.0)]
-    for time, level in edges[1:]:
-        points += [(time, points[-1][1]), (time + 50e-12, level)]
-    body = " ".join(f"{t:.4e} {v * vdd:.4f}" for t, v in points)
-    text += f"Vclk clk_i 0 pwl({body})\nRclk clk_i clk 50\n"
+    text += pwl("clk", "clk", edges, vdd, rise=50e-12)
     text += chain("rc", "clk", "out", "vddr", size * 4, 4)
     text += spine("sr", "out", "far")
-    t0, t1 = start + 2 * PERIOD, start + (CYCLES - 1) * PERIOD
-    text += f"""
-.tran 2p {start + CYCLES * PERIOD}
-.control
-run
-let p_sup = -v(vr_src)*i(vvr)
-let p_clk = -v(clk_i)*i(vclk)
-meas tran e_sup integ p_sup from={t0} to={t1}
-meas tran e_clk integ p_clk from={t0} to={t1}
-meas tran tr1 when v(far)={0.1 * vdd} rise=3
-meas tran tr9 when v(far)={0.9 * vdd} rise=3
-meas tran tf9 when v(far)={0.9 * vdd} fall=3
-meas tran tf1 when v(far)={0.1 * vdd} fall=3
-echo RESULT e_pj=$&e_sup e_clk=$&e_clk tr1=$&tr1 tr9=$&tr9 tf9=$&tf9 tf1=$&tf1
-.endc
-.end
-"""
+    text += control(vdd, start, [("sup", "-v(vr_src)*i(vvr)"), ("clk", "-v(clk_i)*i(vclk)")])
     return text
 
 
@@ -222,7 +203,7 @@ def main():
 
     base = corners[0]
     ref_slew = {c: np.array([slew(results[("ref", c, s)]) for s in ref_sizes]) for c in corners}
-    ref_energy = {c: np.array([(results[("ref", c, s)]["e_pj"] + results[("ref", c, s)]["e_clk"]) * 1e12 / (CYCLES - 3) for s in ref_sizes]) for c in corners}
+    ref_energy = {c: np.array([(results[("ref", c, s)]["e_sup"] + results[("ref", c, s)]["e_clk"]) * 1e12 / (CYCLES - 3) for s in ref_sizes]) for c in corners}
     for c in corners:
         print(f"reference {c}: " + ", ".join(f"{s}:{r * 1e12:.0f}ps/{e:.2f}pJ" for s, r, e in zip(ref_sizes, ref_slew[c], ref_energy[c])))
     print("corner tg_n ratio window_ps stage_n gating | slew_ps tank_q_fC hand_lo hand_hi | E_mac E_ref saving_pct")
@@ -235,11 +216,11 @@ def main():
         line = []
         for c in corners:
             mc = results[("mac", c, tg_n, ratio, window, stage_n, gating)]
-            e_mac = mc["e_pj"] * 1e12 / (CYCLES - 3) + mc["pre_fj"] / 1000
+            e_mac = mc["e_sup"] * 1e12 / (CYCLES - 3) + mc["pre_fj"] / 1000
             e_ref = np.interp(log_size, np.log(ref_sizes), ref_energy[c])
             saving = 100 * (1 - e_mac / e_ref)
             vdd = CORNERS[c][1]
-            line.append((c, slew(mc) * 1e12, mc["q_pc"] * 1e15 / (CYCLES - 3), mc["vlo"] / vdd, mc["vhi"] / vdd, e_mac, e_ref, saving))
+            line.append((c, slew(mc) * 1e12, mc["e_tank"] * 1e15 / (CYCLES - 3), mc["vlo"] / vdd, mc["vhi"] / vdd, e_mac, e_ref, saving))
         rows.append(((tg_n, ratio, window, stage_n, gating, np.exp(log_size)), line))
     rows.sort(key=lambda r: -min(x[-1] for x in r[1]))
     for config, line in rows:
