@@ -103,12 +103,16 @@ bench.
 Where the energy goes
 ---------------------
 
-The charge-sharing step moves the output only 17% of VDD on a rising edge and
-about 20% on a falling edge at typical, so the recovered energy is about
-0.17 x 1.2 pF x VDD^2, or 0.7 pJ a cycle. Against it the macro switches about
+The charge-sharing step is small. In the pulse generator bench at typical
+(``signoff sim signoff/sailclock.toml pulsegen --corner tt_27C_1v80``, code 8,
+schematic) the output reaches 13.5% of VDD at the rising hand-over and falls to
+78.4% at the falling one, so the recovered energy is roughly
+0.14 to 0.22 x 1.2 pF x VDD^2, or 0.5 to 0.8 pJ a cycle. Against it the macro
+switches, by an estimate from its device widths (not a measured figure), about
 2 pF of gates a cycle beyond the reference: the 300 um pull-up (drawn at
 L = 0.18 um to keep power-down leakage down), its three-stage pre-driver, the
 gate's two windows with their wide NOR and NAND drivers, and the delay line.
+The macro bench's totals (13.5 pJ against 5.07 pJ at typical) bear this out.
 The saving row is therefore far from its limit. The feasibility sweep in
 ``doc/attempts/saving.rst`` reached the same conclusion with ideal-timed windows.
 

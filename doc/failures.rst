@@ -41,7 +41,8 @@ Kickback offset from unequal input capacitors
 
 With 1 pF on the filter output and 2 pF on vmid, the strobe's common-mode kick
 moved the two inputs by different amounts, giving 1.9 mV of offset at typical
-and a wrong +2 mV decision at ff. The filter capacitor is now 2 pF, equal to
+and a wrong +2 mV decision at ff (comparator bench, ``signoff sim`` at
+tt_27C_1v80 and ff_100C_1v98, schematic). The filter capacitor is now 2 pF, equal to
 the divider's, so the kick is common mode. The filter pole moves from 16 to
 8 MHz.
 
@@ -49,9 +50,10 @@ Power-down leakage of the wide PMOS devices
 -------------------------------------------
 
 The first cut of the pulse generator and last stage drew 30 uA in power-down at
-ff, 1.98 V, 100 C. A pfet_01v8 at L = 0.15 um leaks about 56 nA/um there with
-its drain at the other rail, against 0.2 nA/um at L = 0.18 um, for 18% less
-drive. Every PMOS of the pulse generator, pre-driver and last stage is now drawn
+ff, 1.98 V, 100 C (the pulsegen_pd deck run by hand at that corner, schematic).
+A pfet_01v8 at L = 0.15 um leaks about 56 nA/um there with its drain at the
+other rail, against 0.2 nA/um at L = 0.18 um, for 18% less drive at
+ss, 1.62 V, 100 C (operating points of one 10 um device, run by hand). Every PMOS of the pulse generator, pre-driver and last stage is now drawn
 at L = 0.18 um, and the last stage's pull-up was widened to 300 um.
 
 Falling window collapsed at low trim codes
@@ -78,3 +80,32 @@ tank then charges towards VDD and the search ends at code 0. Equal long channels
 on both edges were tried and did not track either. The fix is open: the window
 edges must come from short-channel stages of one structure, and the window gate
 must swing within the window. It is listed in ``signoff/pending``.
+
+Wake deck shorted the comparator output
+---------------------------------------
+
+The first power-down deck of the macro bench tied the macro's cmp_out pin to
+ground, so the comparator's output stage drove into it and the power-down
+current read 188 uA at typical (macro bench, tt_27C_1v80, schematic). The pin
+now drives a kit buffer's input, as in the calibration deck, and the figure is
+4.6 uA.
+
+Trim step at the most significant bit too large
+-----------------------------------------------
+
+With the code-8 stage's weak device at 0.56 um, going from code 7 to code 8
+lengthened the falling window by 40 ps against about 6 ps for the other steps
+(pulsegen bench, tt_27C_1v80, ``--at code=N``, schematic). The search, which
+decides the most significant bit first, then settled at code 7 with the tank
+at 0.32 V, 32% of VDD below mid-rail (macro bench, same corner). The weak device
+is now 0.7 um, and the window grows monotonically with the code.
+
+Edge check assumed less than half a period of latency
+-----------------------------------------------------
+
+``measure.py`` first asked for each input period to hold a rising output edge
+followed by a falling one. The macro's clock-to-output latency is about 1.1 ns,
+so each falling edge starts in the next period and the check failed on a
+working macro. Each edge is now assigned to the period in which it starts, and
+every period must hold exactly one of each. A test with 1.1 ns of latency
+covers it.
