@@ -19,7 +19,7 @@ all: build/cosim/cal.vvp
 # Whole macro at typical
 typ: all
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt_27C_1v80 | tee build/typ.log
-	@grep -E "^macro tt_27C_1v80:" build/typ.log | tr ' ' '\n' | grep -E "^(saving_pct|slew_ps|slew_rise_ps|slew_fall_ps|tank_v|tank_error_pct|trim_code)="
+	@grep -E "^macro tt_27C_1v80:" build/typ.log | tr ', ' '\n\n' | grep -E "^(saving_pct|slew_ps|slew_rise_ps|slew_fall_ps|tank_v|tank_error_pct|trim_code)="
 
 # One corner, with the comparator's short mismatch run
 corner: all
@@ -30,9 +30,8 @@ corner: all
 wake:
 	$(SIGNOFF) sim $(CONFIG) pulsegen_pd --corner tt_27C_1v80 --at release_phase=0.1e-9,0.5e-9,0.9e-9,1.2e-9,1.5e-9,1.9e-9
 
-# Reference sized to the macro's slew at typical
+# Reference of least energy at the macro's slew at typical
 reference:
-	mkdir -p build
 	$(PYTHON) benches/reference/size.py
 
 # Feasibility sweep of the last stage and gate

@@ -1,20 +1,21 @@
 * sailclock macro
-.subckt sailclock clk_in clk_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 vdd vss
+* Each block group has its own supply pin so that its energy can be measured. Tie them together in use.
+.subckt sailclock clk_in clk_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 vdd_pulse vdd_pre vdd_core vdd_sense vss
 
-* Timing and drive
-Xpulse clk_in pd trim0 trim1 trim2 trim3 drive_up drive_dn win_r win_fb pre pre_b vdd vss pulsegen
-Xpre drive_up drive_dn up_n dn vdd vss driver_pre
+* Timing and gate drivers
+Xpulse clk_in pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd_pulse vss pulsegen
+Xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd_pre vss driver_pre
 
 * Drawn core
-Xcore up_n dn win_r win_fb pre pre_b clk_out tank vmid vdd vss sailclock_core
+Xcore up_n dn win_r win_fb pre pre_b clk_out tank vmid vdd_core vss sailclock_core
 
 * Mid-rail reference and tank sense
-Xdiv vmid vdd vss divider
+Xdiv vmid vdd_sense vss divider
 Xfilter tank tank_sense vss filter
-Xcmp tank_sense vmid cmp_clk cmp_out vdd vss comparator
+Xcmp tank_sense vmid cmp_clk cmp_out vdd_sense vss comparator
 
 * Wire loads between blocks
-* The gate nets cross from the pulse generator and pre-driver into the core, about 150 um each
+* The gate nets cross from the pre-driver into the core, about 150 um each
 Cwire_up up_n vss 25f
 Cwire_dn dn vss 25f
 Cwire_win_r win_r vss 25f

@@ -62,3 +62,108 @@ Second review
 |    | cut the high phase short                      | drive_dn) from the pulse generator and alone    |                                                |
 |    |                                               | drives up_n and dn                              |                                                |
 +----+-----------------------------------------------+-------------------------------------------------+------------------------------------------------+
+
+Review of the first cut
+-----------------------
+
+These findings came from the first cut's macro bench and waveforms. "Exists"
+says whether the covering test or run is built; a row that is built but unmet
+stands in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 22 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - R12
+     - The search ended on a dead code and decided on an unsettled tank
+     - Every code gives a falling window at tt, ss_100C_1v62 and ff_100C_1v98,
+       and the trim delay falls monotonically with the code at four corners.
+       The tank's time constant is fitted in the wake deck. Waits scaled to
+       each bit's step are not built yet
+     - Rows tank_transistor and pulsegen_window (codes 0, 7, 8, 15);
+       tank_tau_ns printed by the macro bench
+     - partly
+   * - R13
+     - Window edges came through long-channel buffers that did not track the
+       line
+     - Every edge is a tap of one line of minimum-length stages; each window
+       is formed in a small NAND or NOR and carried by two inverters at a
+       fan-out of 3 to 4.5
+     - Rows pulsegen_swing, pulsegen_window, rising_window, overlap
+     - yes
+   * - R14
+     - Wake figures came from a 60 ns record started from a forced tank
+     - The record after release is 120 ns. Starting from the calibrated
+       steady state and the 20-cycle rule are not built yet
+     - Wake row at four corners
+     - partly
+   * - R15
+     - Start-up from 0 V was never shown
+     - Not built
+     - Start-up bench and row (listed open)
+     - no
+   * - R16
+     - Window close and last-stage turn-on rested on unlike paths
+     - The close is a fixed two stages after the tap that turns the last stage
+       on, through gate drivers of the same stage count
+     - Row overlap at four corners; backflow_fc printed by the macro bench
+     - yes
+   * - R17
+     - No row used the block benches
+     - A row on each block bench
+     - Rows comparator_decisions, comparator_offset (5 samples),
+       divider_mismatch (5 samples), precharge_error and the pulse-generator
+       rows
+     - yes
+   * - R18
+     - The saving row is out of reach by analysis
+     - The lock records it; the design aims at the bound's point
+     - Saving row at four corners; attempt 4 in doc/attempts/saving.rst
+     - yes
+   * - R19
+     - The reference was rise-limited
+     - ``make reference`` sweeps P/N and taper for least energy at the macro's
+       worse-edge slew and records the sweep (doc/reference_sweep.rst)
+     - Row slew_match
+     - yes
+   * - R20
+     - Last stage three times the reference's; no measured energy split
+     - Last stage 146 um at L = 0.16 um and 47 um; per-group supply pins; the
+       bench prints each group's energy and the overshoot
+     - Active-power row; energy lines at four corners
+     - yes
+   * - R21
+     - Turn-on before the close through unlike paths
+     - As R16; the overlap is a count of line stages
+     - Row overlap at four corners
+     - yes
+   * - R22
+     - The trim's earliest start could open the falling window while the
+       pull-up conducts
+     - The trim only adds delay after the earliest start
+     - Row falling_gap at code 15, four corners
+     - yes
+   * - R23
+     - Untrimmed balance moved beyond the trim range
+     - The range and LSB were set from the tank charge a cycle at mid-rail
+       against the code at four corners (pulse generator bench)
+     - tank_transistor row; window against code
+     - partly
+   * - R24
+     - A 1 MOhm divider cannot close the power-down budget
+     - Pull-up length 0.16 um from the measured leakage against drive sweep
+       (benches/sweep/pullup_length.py); divider kept at 500 kOhm. RECOVER and
+       the budget's lines are not changed yet
+     - pd_current row
+     - partly
+   * - R25
+     - The search is long at transistor level
+     - The planted circuit fault now runs on the pulse generator bench. Scaled
+       waits and model-run searches are not built yet
+     - CI time printed by .ci/run
+     - partly

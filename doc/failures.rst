@@ -109,3 +109,51 @@ so each falling edge starts in the next period and the check failed on a
 working macro. Each edge is now assigned to the period in which it starts, and
 every period must hold exactly one of each. A test with 1.1 ns of latency
 covers it.
+
+Rising window lost after the delay line was sped up
+---------------------------------------------------
+
+With the window opened at tap 5 and closed at tap 8, the command pulse was two
+line stages (about 106 ps at typical). The NOR that forms it rises through two
+stacked 1.7 um PMOS at L = 0.18 um in 90 ps, so its gate driver received a
+triangle and the switch gate reached 0.74 V (pulse generator bench, tt_27C_1v80,
+code 15, schematic). The window now opens at tap 7 and closes at tap 10, the
+NOR's PMOS is 4 um, and the rising gate swings 106% of VDD at typical and 107%
+at ss_m40C_1v62.
+
+Falling window lost at low trim codes
+-------------------------------------
+
+With the trim chain taken from tap 5 and the window closed at tap 10, codes 0 to
+8 left less than 110 ps between the trimmed start and the close. The gate
+driver's first stage rose in 77 ps and fell in 33 ps, so the pulse shrank by the
+difference and the PMOS switch never turned on. The trim chain now starts at tap
+3, the close stays at tap 10, and the falling gate driver runs at a fan-out of
+about 3 with its NAND at 2 um. Every code gives a full swing at tt, ss_100C_1v62
+and ff_100C_1v98. At ss_m40C_1v62 code 0 still gives no window (listed open).
+
+Duty cycle of 55 to 61% from the buffer commands
+------------------------------------------------
+
+The pull-down's command NOR rose through two stacked 1.7 um PMOS at L = 0.18 um,
+182 ps at ss_m40C_1v62 against 77 ps for the pull-up's NAND, and the front gate's
+NANDs rose through a single 1 um PMOS. The output's high phase grew by 150 ps
+(57.5% at ss_m40C_1v62, pulse generator bench). The NOR's PMOS is now 5 um and
+the front NANDs' 1.5 um, and the bench gives 48 to 53% at four corners.
+
+Trim delay not monotonic at code 7 to 8
+---------------------------------------
+
+The last starved stage of the trim chain drives the window's NAND. With its bit
+low, its edge is slow, so the NAND switches later than the stage's own mid-rail
+crossing suggests, and codes with the large bit on that stage opened the window
+later than smaller codes. The least significant bit now sits on the last stage,
+where its slow edge costs least.
+
+Power-down current read negative
+--------------------------------
+
+The power-down deck averaged the source current over 20 ns from 6 ns after pd
+was asserted, so the package's 100 pF recharge was inside the average and the
+figure read -0.24 uA at typical. The deck now measures through a 0 V meter after
+the decoupling capacitor and starts the average 10 ns after entry.

@@ -19,6 +19,8 @@ WAKE_TANK_LIMIT = 0.10
 TANK_ERROR_LIMIT_PCT = 10.0
 TANK_DRIFT_LIMIT_PCT = 0.2
 TANK_WINDOW = 0.1
+GROUPS = ("pulsegen", "predriver", "core", "sense")
+TAU_FLOOR = 3e-3
 
 
 class MeasureError(Exception):
@@ -193,6 +195,50 @@ def energy(data, device, window):
     return integral(time, power, start, end)
 
 
+def backflow(time, out, tank, rises, falls, capacitance, span):
+    """Charge the switch pushes back into the tank after the output passes it.
+
+    On a rising edge the tank gains charge once the near end is above it, and
+    on a falling edge it loses charge once the near end is below it. The
+    tank's move over the next third of a period from that crossing, times its
+    capacitance, is the charge carried back.
+    """
+    total = 0.0
+    for pairs, sign in ((rises, 1), (falls, -1)):
+        for begin, _ in pairs:
+            lead = (time >= begin - 0.3 * span) & (time <= begin + 0.3 * span)
+            difference = sign * (out[lead] - tank[lead])
+            above = np.nonzero(difference > 0)[0]
+            if not len(above):
+                raise MeasureError(f"the near end never passes the tank at the edge near {begin:.4g} s")
+            passed = time[lead][above[0]]
+            after = (time >= passed) & (time <= passed + span / 3)
+            start = np.interp(passed, time, tank)
+            total += capacitance * max(0.0, float(np.max(sign * (tank[after] - start))))
+    return total
+
+
+def tank_time_constant(time, tank, start, period):
+    """Time constant of the tank's approach to its balance after start.
+
+    Each period's mean is taken; the balance is the mean of the last five.
+    The fit runs over the first periods whose distance from the balance is
+    above 3 mV, and needs at least four of them.
+    """
+    begins = np.arange(start, time[-1] - period, period)
+    means = np.array([mean(time, tank, begin, begin + period) for begin in begins])
+    if len(means) < 10:
+        raise MeasureError("the record after release is too short to fit the tank's time constant")
+    distance = np.abs(means - means[-5:].mean())
+    kept = 0
+    while kept < len(distance) and distance[kept] > TAU_FLOOR:
+        kept += 1
+    if kept < 4:
+        return None
+    slope = np.polyfit(begins[:kept], np.log(distance[:kept]), 1)[0]
+    return -1 / slope if slope < 0 else None
+
+
 def tank_direction(time, tank, rises, falls, span):
     """Check that the tank falls across every rising edge and rises across every falling one.
 
@@ -211,7 +257,7 @@ def tank_direction(time, tank, rises, falls, span):
             and all(step(*pair) > 0 for pair in falls))
 
 
-def measure_function(data, vdd, start, cycles, code):
+def measure_function(data, vdd, start, cycles, code, capacitance=None):
     require(data, MAIN_COLUMNS)
     time = data["time"]
     figures = {}
@@ -231,6 +277,12 @@ def measure_function(data, vdd, start, cycles, code):
     figures["energy_ref_pj"] = energy_ref / cycles * 1e12
     figures["saving_pct"] = 100 * (1 - energy_mac / energy_ref)
     figures["power_mw"] = energy_mac / elapsed * 1e3
+
+    # Energy of each block group, from its own supply pin
+    for group in GROUPS:
+        if f"i_{group}" in data:
+            power = data["vdd_mac"] * data[f"i_{group}"]
+            figures[f"energy_{group}_pj"] = integral(time, power, first, last) / cycles * 1e12
 
     # Measure slew
     rise, fall = slews(time, data["out_mac"], vdd, first, last, "out_mac")
@@ -270,6 +322,15 @@ def measure_function(data, vdd, start, cycles, code):
         if len(period_rises) != 1 or len(period_falls) != 1:
             edges_ok = False
     direction_ok = tank_direction(time, data["tank"], kept_rises, kept_falls, elapsed / cycles)
+
+    # Charge pushed back into the tank, and overshoot at the far end
+    if capacitance is not None and "out_near" in data:
+        charge = backflow(time, data["out_near"], data["tank"], kept_rises, kept_falls, capacitance, elapsed / cycles)
+        figures["backflow_fc"] = charge / cycles * 1e15
+    inside = (time >= first) & (time <= last)
+    over = np.max(data["out_mac"][inside] - data["vdd_mac"][inside])
+    under = np.max(-data["out_mac"][inside])
+    figures["overshoot_mv"] = 1e3 * max(over, under)
 
     checks = {
         "edges_ok": edges_ok and bool(kept_rises),
@@ -323,6 +384,13 @@ def measure_wake(data, vdd, pd_start, pd_end, release):
     else:
         figures["wake_ns"] = (after[first_good][0] - release) * 1e9
         figures["wake_ok"] = 1
+
+    # Tank time constant from its approach after release
+    period = float(np.median(np.diff(input_edges))) if len(input_edges) > 2 else None
+    if period:
+        tau = tank_time_constant(time, data["tank"], release + period, period)
+        if tau is not None:
+            figures["tank_tau_ns"] = tau * 1e9
     return figures
 
 
@@ -344,6 +412,7 @@ def main(argv=None):
     parser.add_argument("--pd-start", type=float)
     parser.add_argument("--pd-end", type=float)
     parser.add_argument("--release", type=float)
+    parser.add_argument("--tank-farad", type=float)
     arguments = parser.parse_args(argv)
 
     try:
@@ -355,7 +424,7 @@ def main(argv=None):
                 raise MeasureError("--cycles must be at least 2")
             data = load(arguments.file)
             figures = measure_function(
-                data, arguments.vdd, arguments.start, arguments.cycles, arguments.code)
+                data, arguments.vdd, arguments.start, arguments.cycles, arguments.code, arguments.tank_farad)
         else:
             for option in ("pd_start", "pd_end", "release"):
                 if getattr(arguments, option) is None:

@@ -28,6 +28,7 @@ cload out 0 5f
 .meas tran out_neg find v(out) at=299n
 .meas tran decide_pos param='out_pos > vdd/2 ? 1 : 0'
 .meas tran decide_neg param='out_neg < vdd/2 ? 1 : 0'
+.meas tran decisions param='decide_pos+decide_neg'
 
 * clk to decision, defined in every mismatch sample
 .meas tran decision_time trig v(clk) val='vdd/2' rise=1 targ par('v(xcomparator.set)+v(xcomparator.reset)') val='vdd/2' rise=1

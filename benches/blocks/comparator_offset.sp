@@ -1,33 +1,49 @@
 Comparator offset bench
 
-* ramp of the tank from -20 mV to +20 mV about mid-rail, 0.5 mV a strobe
-.param span=20m period=160n first=100n steps=80
-.param stop={first+(steps+1)*period}
-.param slope={2*span/(stop)}
+* Ramp and strobes
+* The tank ramps 1.5% of VDD either side of mid-rail, 0.25 mV a strobe.
+.param span='0.015*vdd' step=0.25m period=20n first=20n
+.param strobes='ceil(2*span/step)+1'
+.param stop='first+strobes*period'
 
-* supplies
-vsupply vdd 0 {vdd}
-vcomparator vdd_comparator 0 {vdd}
+* Supply through package
+vsource supply 0 {vdd}
+rsupply supply supply_l 1
+lsupply supply_l vdd 0.5n
+cdecouple vdd 0 100p
 
-* tank stand-in through the filter, divider on the other input
-vtank tank 0 pwl(0 {vdd/2-span} {stop} {vdd/2+span})
-xfilter tank inp 0 filter
+* Tank stand-in through 10 Ohm
+vtank tank_source 0 pwl(0 {vdd/2-span} {first} {vdd/2-span} {stop} {vdd/2-span+step*strobes})
+rtank tank_source tank 10
+xtank tank 0 tank
+
+* Strobe as the search gives it, 10 ns high, through 50 Ohm
+vstrobe strobe_source 0 pulse(0 {vdd} {first} 50p 50p 10n {period})
+rstrobe strobe_source clk 50
+
+* Sense path of the macro
 xdivider vmid vdd 0 divider
-
-* 5 ns strobes every 160 ns through 50 Ohm
-vclk clk_source 0 pulse(0 {vdd} {first} 50p 50p 4.95n {period})
-rclk clk_source clk 50
-
-xcomparator inp vmid clk out vdd_comparator 0 comparator
+xfilter tank inp 0 filter
+xcomparator inp vmid clk out vdd 0 comparator
+cwire_vmid vmid 0 10f
+cwire_sense inp 0 10f
 cload out 0 5f
-.ic v(xcomparator.hold)=0 v(xcomparator.hold_b)={vdd}
 
-.option method=gear
-.tran 20p {stop}
+* Input difference held from each strobe's start
+* Measurement aid only: the probe loads no net, and its switch opens as the strobe source starts to rise.
+bdifference difference 0 v='v(inp)-v(vmid)'
+shold difference held 0 strobe_source sample
+chold held 0 1p
+.model sample sw vt=-0.1 vh=0 ron=1 roff=1e15
 
-* trip point from the strobe that first sets out
-.meas tran trip_time when v(out)='vdd/2' rise=1
-.meas tran trip_edge param='first+floor((trip_time-first)/period)*period'
-.meas tran vmid_avg avg v(vmid) from=0 to={stop}
-.meas tran offset_mv param='1e3*(vdd/2-span+slope*trip_edge-vmid_avg)'
+.tran 1n {stop}
+
+* First strobe that decides high
+* The first strobe sets out low, so the rise counted after it is the trip.
+.meas tran trip_time when v(out)='vdd/2' rise=1 td='first+period'
+.meas tran held_trip find v(held) when v(out)='vdd/2' rise=1 td='first+period'
+
+* Offset, half a step below the first high decision
+.meas tran offset_mv param='1e3*(held_trip-step/2)'
+.meas tran offset_pct param='100*(held_trip-step/2)/vdd'
 .end

@@ -1,4 +1,4 @@
-Pulse generator and last stage bench
+Pulse generator, gate drivers and core
 
 .param code=8
 .param period=2n
@@ -25,9 +25,9 @@ rtrim2 trim2_source trim2 1k
 rtrim3 trim3_source trim3 1k
 vpd pd 0 0
 
-* Timing blocks and last stage
-xpulse clk pd trim0 trim1 trim2 trim3 drive_up drive_dn win_r win_fb pre pre_b vdd 0 pulsegen
-xpre drive_up drive_dn up_n dn vdd 0 driver_pre
+* Timing, gate drivers and core
+xpulse clk pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
+xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd 0 driver_pre
 xout up_n dn out vdd 0 driver_out
 xgate out tank win_r win_fb vdd 0 tgate
 xtank tank 0 tank
@@ -60,17 +60,20 @@ cspine4 far 0 0.3p
 
 .tran 1p 10n
 
-* Measure the fourth cycle from its clk edges at mid-rail
-* Dead times and windows are taken between mid-rail crossings of the gate nets.
+* Edges of the fourth cycle
+* Gate nets are timed at mid-rail. The tank is held near mid-rail by its 20 pF, so the windows see the real load.
 .param start='cycle*period+0.5n'
 .param start_fall='start+period/2'
 .param half_vdd='vdd/2'
-.meas tran dead_r1 trig v(dn) val=half_vdd fall=1 td=start targ v(win_r) val=half_vdd rise=1 td=start
-.meas tran dead_r2 trig v(win_r) val=half_vdd fall=1 td=start targ v(up_n) val=half_vdd fall=1 td=start
-.meas tran dead_f1 trig v(up_n) val=half_vdd rise=1 td=start_fall targ v(win_fb) val=half_vdd fall=1 td=start_fall
-.meas tran dead_f2 trig v(win_fb) val=half_vdd rise=1 td=start_fall targ v(dn) val=half_vdd rise=1 td=start_fall
-.meas tran win_r trig v(win_r) val=half_vdd rise=1 td=start targ v(win_r) val=half_vdd fall=1 td=start
-.meas tran win_f trig v(win_fb) val=half_vdd fall=1 td=start_fall targ v(win_fb) val=half_vdd rise=1 td=start_fall
+.meas tran gap_r trig v(dn) val=half_vdd fall=1 td=start targ v(win_r) val=half_vdd rise=1 td=start
+.meas tran lead_r trig v(win_r) val=half_vdd rise=1 td=start targ v(up_n) val=half_vdd fall=1 td=start
+.meas tran overlap_r trig v(up_n) val=half_vdd fall=1 td=start targ v(win_r) val=half_vdd fall=1 td=start
+.meas tran gap_f trig v(up_n) val=half_vdd rise=1 td=start_fall targ v(win_fb) val=half_vdd fall=1 td=start_fall
+.meas tran lead_f trig v(win_fb) val=half_vdd fall=1 td=start_fall targ v(dn) val=half_vdd rise=1 td=start_fall
+.meas tran overlap_f trig v(dn) val=half_vdd rise=1 td=start_fall targ v(win_fb) val=half_vdd rise=1 td=start_fall
+.meas tran trim_delay trig v(clk) val=half_vdd fall=1 td=start_fall targ v(xpulse.start) val=half_vdd rise=1 td=start_fall
+.meas tran window_r trig v(win_r) val=half_vdd rise=1 td=start targ v(win_r) val=half_vdd fall=1 td=start
+.meas tran window_f trig v(win_fb) val=half_vdd fall=1 td=start_fall targ v(win_fb) val=half_vdd rise=1 td=start_fall
 .meas tran delay_r trig v(clk) val=half_vdd rise=1 td=start targ v(far) val=half_vdd rise=1 td=start
 .meas tran delay_f trig v(clk) val=half_vdd fall=1 td=start_fall targ v(far) val=half_vdd fall=1 td=start_fall
 .meas tran slew_rise trig v(far) val='0.1*vdd' rise=1 td=start targ v(far) val='0.9*vdd' rise=1 td=start
@@ -78,28 +81,38 @@ cspine4 far 0 0.3p
 .meas tran high_time trig v(far) val=half_vdd rise=1 td=start targ v(far) val=half_vdd fall=1 td=start_fall
 .meas tran hand_r_v find v(out) when v(up_n)=half_vdd fall=1 td=start
 .meas tran hand_f_v find v(out) when v(dn)=half_vdd rise=1 td=start_fall
-.meas tran win_r_edge trig v(win_r) val='0.2*vdd' rise=1 td=start targ v(win_r) val='0.8*vdd' rise=1 td=start
-.meas tran win_fb_edge trig v(win_fb) val='0.8*vdd' fall=1 td=start_fall targ v(win_fb) val='0.2*vdd' fall=1 td=start_fall
 .meas tran win_r_top max v(win_r) from=start to='start+period'
-.meas tran win_fb_bottom min v(win_fb) from=start_fall to='start_fall+period'
+.meas tran win_r_low min v(win_r) from=start to='start+period'
+.meas tran win_fb_top max v(win_fb) from=start to='start+period'
+.meas tran win_fb_bottom min v(win_fb) from=start to='start+period'
+* Tank charge a cycle at mid-rail, positive when the tank gains
+.meas tran tank_begin find v(tank) at=start
+.meas tran tank_end find v(tank) at='start+period'
+.meas tran far_top max v(far) from=start to='start+period'
+.meas tran far_bottom min v(far) from=start to='start+period'
 
-* Report in ps and percent
-* Gate edges are taken from 20 to 80% because the windows may not reach the rails.
-.meas tran dead_r1_ps param='1e12*dead_r1'
-.meas tran dead_r2_ps param='1e12*dead_r2'
-.meas tran dead_f1_ps param='1e12*dead_f1'
-.meas tran dead_f2_ps param='1e12*dead_f2'
-.meas tran win_r_ps param='1e12*win_r'
-.meas tran win_f_ps param='1e12*win_f'
+* Report in ps and percent of VDD
+.meas tran gap_r_ps param='1e12*gap_r'
+.meas tran lead_r_ps param='1e12*lead_r'
+.meas tran overlap_r_ps param='1e12*overlap_r'
+.meas tran gap_f_ps param='1e12*gap_f'
+.meas tran lead_f_ps param='1e12*lead_f'
+.meas tran overlap_f_ps param='1e12*overlap_f'
+.meas tran trim_delay_ps param='1e12*trim_delay'
+.meas tran window_r_ps param='1e12*window_r'
+.meas tran window_f_ps param='1e12*window_f'
 .meas tran delay_r_ps param='1e12*delay_r'
 .meas tran delay_f_ps param='1e12*delay_f'
 .meas tran slew_rise_ps param='1e12*slew_rise'
 .meas tran slew_fall_ps param='1e12*slew_fall'
 .meas tran duty_pct param='100*high_time/period'
-.meas tran hand_r param='100*hand_r_v/vdd'
-.meas tran hand_f param='100*hand_f_v/vdd'
-.meas tran win_r_edge_ps param='1e12*win_r_edge'
-.meas tran win_fb_edge_ps param='1e12*win_fb_edge'
-.meas tran win_r_top_pct param='100*win_r_top/vdd'
-.meas tran win_fb_bottom_pct param='100*win_fb_bottom/vdd'
+.meas tran hand_r_pct param='100*hand_r_v/vdd'
+.meas tran hand_f_pct param='100*hand_f_v/vdd'
+.meas tran swing_r_pct param='100*(win_r_top-win_r_low)/vdd'
+.meas tran swing_f_pct param='100*(win_fb_top-win_fb_bottom)/vdd'
+.meas tran swing_pct param='min(swing_r_pct, swing_f_pct)'
+.meas tran tank_charge_fc param='1e15*20p*(tank_end-tank_begin)'
+.meas tran overshoot_mv param='1e3*max(far_top-vdd, -far_bottom)'
+.meas tran overlap_ps param='min(overlap_r_ps, overlap_f_ps)'
+.meas tran share_pct param='min(hand_r_pct, 100-hand_f_pct)'
 .end

@@ -4,13 +4,16 @@ Pulse generator power-down bench
 .param period=2n
 .param assert_time=5.8n
 .param release_phase=1.2n
-.param release_time='16*period+release_phase'
+.param release_time='20*period+release_phase'
 
 * Supply through package
 vsource supply 0 {vdd}
 rsupply supply supply_l 1
 lsupply supply_l vdd 0.5n
 cdecouple vdd 0 100p
+
+* Blocks draw through a meter after the decoupling, so the package's ringing stays out of the average
+vmeter vdd vdd_blocks 0
 
 * Clock at 500 MHz through 50 Ohm
 vclock clock_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0 2n 0) r=0
@@ -30,18 +33,18 @@ rtrim3 trim3_source trim3 1k
 vpd pd_source 0 pwl(0 0 {assert_time} 0 {assert_time+50p} {vdd} {release_time} {vdd} {release_time+50p} 0)
 rpd pd_source pd 50
 
-* Timing blocks and last stage
-xpulse clk pd trim0 trim1 trim2 trim3 drive_up drive_dn win_r win_fb pre pre_b vdd 0 pulsegen
-xpre drive_up drive_dn up_n dn vdd 0 driver_pre
-xout up_n dn out vdd 0 driver_out
-xgate out tank win_r win_fb vdd 0 tgate
+* Timing, gate drivers and core
+xpulse clk pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd_blocks 0 pulsegen
+xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd_blocks 0 driver_pre
+xout up_n dn out vdd_blocks 0 driver_out
+xgate out tank win_r win_fb vdd_blocks 0 tgate
 xtank tank 0 tank
 .ic v(tank)={vdd/2}
 
 * Precharge to mid-rail through 100 kOhm
 vhalf half_source 0 {vdd/2}
 rhalf half_source half 100k
-xhold tank half pre pre_b vdd 0 precharge
+xhold tank half pre pre_b vdd_blocks 0 precharge
 
 * Wire loads of the macro
 cwire_up up_n 0 25f
@@ -63,13 +66,13 @@ cspine3 spine3 0 0.3p
 rspine4 spine3 far 6.25
 cspine4 far 0 0.3p
 
-.tran 2p {16*period+release_phase+10n}
+.tran 2p {release_time+10n}
 
 * Average supply current over 20 ns of power-down with clk running
-.param quiet_start='assert_time+6n'
+.param quiet_start='assert_time+10n'
 .param quiet_end='quiet_start+20n'
-.meas tran supply_avg avg i(vsource) from=quiet_start to=quiet_end
-.meas tran pd_current_ua param='-1e6*supply_avg'
+.meas tran supply_avg avg i(vmeter) from=quiet_start to=quiet_end
+.meas tran pd_current_ua param='1e6*supply_avg'
 
 * State held in power-down
 .meas tran out_pd find v(out) at=quiet_end

@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT))
 from sailclock import measure  # noqa: E402
 
 PERIOD = 2e-9
+GROUPS = ("pulsegen", "predriver", "core", "sense")
+PROBE_SLOPE = 0.8e9
 CAL_PERIOD = 10e-9
 MEASURED_CYCLES = 20
-SETTLING = 70e-9
+SETTLING = 150e-9
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -26,7 +28,7 @@ def log(text):
     print(f"macro: {text}", flush=True)
 
 
-def header(folder):
+def header():
     pdk = os.environ["PDK_ROOT"]
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     # The levels above the leaf cells are not listed in the configuration, so they come in here
@@ -52,6 +54,13 @@ def spine(name, near):
         text += f"Rspine_{name}{section} {node} {far} 6.25\nCwire_{name}{section} {far} 0 0.05p\nCsink_{name}{section} {far} 0 0.25p\n"
         node = far
     return text
+
+
+def macro(node):
+    """The macro with each block group's supply pin through its own 0 V ammeter, all from one node."""
+    text = "".join(f"Vgroup_{group} {node} {node}_{group} 0\n" for group in GROUPS)
+    pins = " ".join(f"{node}_{group}" for group in GROUPS)
+    return text + f"Xmac clk_mac mac_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 {pins} 0 sailclock\n"
 
 
 def kit(cell, instance, pins, supply_node):
@@ -94,12 +103,15 @@ def compile_search(folder, settle):
         raise BenchError("iverilog failed: " + done.stderr[-500:])
 
 
-def calibrate_deck(folder, vdd, end, save_from):
-    text = f"sailclock macro and reference, calibrated\n{header(folder)}"
+def calibrate_deck(vdd, end, save_from):
+    text = f"sailclock macro and reference, calibrated\n{header()}"
     text += supply("mac", "vdd_mac") + supply("ref", "vdd_ref") + supply("log", "vdd_log")
     text += clock("mac", "clk_mac", 1e-9) + clock("ref", "clk_ref", 1e-9)
-    text += "Xmac clk_mac mac_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 vdd_mac 0 sailclock\n" + spine("mac", "mac_out")
+    text += macro("vdd_mac") + spine("mac", "mac_out")
     text += "Xref clk_ref ref_out vdd_ref 0 reference\n" + spine("ref", "ref_out")
+
+    # Copy of the tank on a ramp at the end of the record, to measure its capacitance at this corner
+    text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\nXprobe probe 0 tank\n"
 
     # Search logic in Icarus, bridged through kit buffers on its own supply
     text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
@@ -119,7 +131,8 @@ def calibrate_deck(folder, vdd, end, save_from):
     text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
     text += ".save v(clk_mac) v(clk_ref) v(mac_far) v(ref_far) v(sup_mac) i(vsup_mac) v(sup_ref) i(vsup_ref)\n"
     text += ".save v(clk_mac_src) i(vclk_mac) v(clk_ref_src) i(vclk_ref) v(vdd_mac) v(xmac.tank) v(xmac.vmid)\n"
-    text += ".save v(done) v(trim0) v(trim1) v(trim2) v(trim3)\n"
+    text += ".save v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(mac_out) i(vprobe)\n"
+    text += ".save " + " ".join(f"i(vgroup_{group})" for group in GROUPS) + "\n"
     text += f"""
 .tran 5p {end} {save_from}
 .control
@@ -131,6 +144,8 @@ meas tran code2 find v(trim2) at={end}
 meas tran code3 find v(trim3) at={end}
 echo RESULT t_done=$&t_done
 echo RESULT code0=$&code0 code1=$&code1 code2=$&code2 code3=$&code3
+meas tran probe_current find i(vprobe) at={end - 1.5e-9}
+echo RESULT probe_current=$&probe_current
 let isup_mac = -i(vsup_mac)
 let isup_ref = -i(vsup_ref)
 let iclk_mac = -i(vclk_mac)
@@ -146,20 +161,25 @@ let out_ref = v(ref_far)
 let vdd_mac = v(vdd_mac)
 let tank = v(xmac.tank)
 let vmid = v(xmac.vmid)
+let out_near = v(mac_out)
+let i_pulsegen = i(vgroup_pulsegen)
+let i_predriver = i(vgroup_predriver)
+let i_core = i(vgroup_core)
+let i_sense = i(vgroup_sense)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata calibrate.txt clk_mac clk_ref out_mac out_ref vsup_mac isup_mac vsup_ref isup_ref vclk_mac iclk_mac vclk_ref iclk_ref vdd_mac tank vmid
+wrdata calibrate.txt clk_mac clk_ref out_mac out_ref vsup_mac isup_mac vsup_ref isup_ref vclk_mac iclk_mac vclk_ref iclk_ref vdd_mac tank vmid out_near i_pulsegen i_predriver i_core i_sense
 .endc
 .end
 """
     return text
 
 
-def wake_deck(folder, vdd, code, pd_start, release, end):
-    text = f"sailclock power-down and wake-up\n{header(folder)}"
+def wake_deck(vdd, code, pd_start, release, end):
+    text = f"sailclock power-down and wake-up\n{header()}"
     text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
-    text += "Xmac clk_mac mac_out pd cmp_clk cmp_out trim0 trim1 trim2 trim3 vdd_mac 0 sailclock\n" + spine("mac", "mac_out")
+    text += macro("vdd_mac") + spine("mac", "mac_out")
     text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
 
     # Found code held in kit flip-flops on the macro supply, loaded once at 2 ns
@@ -216,21 +236,23 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
     compile_search(folder, settle)
 
-    # Calibrate, settle three tank time constants, measure 20 cycles
+    # Calibrate, settle at least three tank time constants, measure 20 cycles
     search_end = 60e-9 + 4 * (settle + 2) * CAL_PERIOD
     end = search_end + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
-    found = run_spice(folder, "calibrate", calibrate_deck(folder, vdd, end, search_end - 250e-9))
+    found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, search_end - 250e-9))
     code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
     start = found["t_done"] + SETTLING
     log(f"search done at {found['t_done'] * 1e9:.1f} ns with code {code}")
     if start + (MEASURED_CYCLES + 1) * PERIOD > end:
         raise BenchError(f"the search ended at {found['t_done'] * 1e9:.1f} ns, too late for the measured window")
+    capacitance = -found["probe_current"] / PROBE_SLOPE
+    log(f"tank capacitance {capacitance * 1e12:.2f} pF")
     active = run_measure([str(folder / "calibrate.txt"), "--vdd", str(vdd), "--start", str(start),
-                          "--cycles", str(MEASURED_CYCLES), "--code", str(code)])
+                          "--cycles", str(MEASURED_CYCLES), "--code", str(code), "--tank-farad", str(capacitance)])
 
     # Power down with both clocks running, then wake at the phase 300 ps before clk_in falls
     pd_start, release = 31.2e-9, 131e-9 + PERIOD / 2 - 300e-12
-    run_spice(folder, "wake", wake_deck(folder, vdd, code, pd_start, release, release + 60e-9))
+    run_spice(folder, "wake", wake_deck(vdd, code, pd_start, release, release + 120e-9))
     sleep = run_measure([str(folder / "wake.txt"), "--vdd", str(vdd), "--mode", "wake", "--pd-start", str(pd_start + 60e-9),
                          "--pd-end", str(release - 1e-9), "--release", str(release)])
 
@@ -238,6 +260,7 @@ def main():
     result = dict(active)
     result.update(sleep)
     result["trim_code"] = code
+    result["tank_pf"] = capacitance * 1e12
     result["t_done_ns"] = found["t_done"] * 1e9
     result["slew_match_pct"] = 100 * (result["ref_slew_ps"] / result["slew_ps"] - 1)
     for name, value in result.items():
