@@ -32,7 +32,12 @@ Pins
 +-----------+-----------+-----------------------------------------------------------+
 | cmp_out   | out       | 1 when the filtered tank is above vmid                    |
 +-----------+-----------+-----------------------------------------------------------+
-| vdd, vss  | supply    | 1.62 to 1.98 V                                            |
+| vdd_pulse,| supply    | 1.62 to 1.98 V, one pin for each block group (pulse       |
+| vdd_pre,  |           | generator, pre-drivers, core, sense blocks) so that the   |
+| vdd_core, |           | bench can measure each group's energy; tie them together  |
+| vdd_sense |           | in use                                                    |
++-----------+-----------+-----------------------------------------------------------+
+| vss       | supply    | ground                                                    |
 +-----------+-----------+-----------------------------------------------------------+
 
 The search ``sailclock_cal`` (``rtl/sailclock_cal.sv``) has the ports cal_clk
@@ -43,56 +48,104 @@ power-down, and waits RECOVER = 128 cycles after pd falls before a new search.
 Edge sequence
 -------------
 
-The pulse generator derives every edge from one delay line clocked by the gated
-clock. On a rising edge the pull-down turns off, the low-threshold NMOS of the
-gate opens for the rising window, and the pull-up turns on after it closes. On a
-falling edge the pull-up turns off, the PMOS opens for the falling window, whose
-start moves with the trim code, and the pull-down turns on after it closes.
-Both buffer commands come from the same tap, so the duty cycle does not follow
-the code.
+Every edge comes from one delay line of ten minimum-length stages, clocked by
+the gated clock. Even taps rise on the rising edge of clk_in.
 
-Measured at typical with ``signoff sim signoff/sailclock.toml pulsegen --corner
-tt_27C_1v80`` (code 8, schematic): rising window 98 ps, falling window 126 ps,
-dead times 125, 20, 32 and 29 ps, and a clock-to-output latency of 1.1 ns. At ff_100C_1v98 the window-to-pull-up dead time is -23 ps, a short overlap while the output is still below the tank, and at ss_m40C_1v62 the rising window collapses (its gate reaches 29% of VDD).
-The falling window grows with the code (65 ps at code 0, 105 ps at code 4, 126 ps
-at code 8, 164 ps at code 15, same command with ``--at code=N``), but the window
-gate does not reach the rail below about 80 ps.
++-------------------------------+-----------------------+-----------------------+
+| Event                         | Rising output         | Falling output        |
++===============================+=======================+=======================+
+| Opposing half of the last     | tap 4                 | tap 4                 |
+| stage turns off               |                       |                       |
++-------------------------------+-----------------------+-----------------------+
+| Switch opens                  | tap 7                 | tap 3 through four    |
+|                               |                       | starved trim stages   |
++-------------------------------+-----------------------+-----------------------+
+| Last stage turns on           | tap 8                 | tap 8                 |
++-------------------------------+-----------------------+-----------------------+
+| Switch closes                 | tap 10                | tap 10                |
++-------------------------------+-----------------------+-----------------------+
+
+Each command is a small NAND or NOR in the pulse generator and reaches its gate
+through two inverters in ``driver_pre``. The last stage's turn-on and the
+window's close take the same number of stages, so the overlap between them
+scales with the line. Both halves of the last stage turn on from tap 8, so the
+duty cycle does not follow the code.
+
+Measured with ``signoff sim signoff/sailclock.toml pulsegen --corner NAME --at
+code=N`` (schematic, pull-up 156 um):
+
++------------------------------------+-------------+-------------+-------------+-------------+
+| Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
++====================================+=============+=============+=============+=============+
+| Rising: gap, lead, overlap (ps)    | 43, 68, 148 | 98, 87, 267 | 52, 92, 218 | 18, 64, 93  |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Falling lead at code 0, 8, 15 (ps) | 40, 113, 177| none, 151,  | 30, 137, 241| 42, 89, 139 |
+|                                    |             | 247         |             |             |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Falling overlap at code 8 (ps)     | 133         | 201         | 204         | 100         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Falling gap at code 15 (ps)        | -16         | 1           | -1          | -20         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Slew rise / fall at code 8 (ps)    | 147 / 143   | 194 / 163   | 181 / 187   | 129 / 141   |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Duty at code 8                     | 50%         | 52%         | 48%         | 50%         |
++------------------------------------+-------------+-------------+-------------+-------------+
+
+The gap is the time from the opposing half's turn-off to the switch's opening,
+the lead from the switch's opening to the last stage's turn-on, and the overlap
+from that turn-on to the switch's close, each at the gates' mid-rail. The
+falling window's lead grows with the code. At ss_m40C_1v62 code 0 gives no
+window, and at code 15 the falling window opens before the pull-up is off at
+tt and ff; both stand open in ``signoff/pending``.
 
 Results
 -------
 
-From the macro bench, schematic:
+From ``signoff run signoff/sailclock.toml`` in a clean run of ``.ci/run`` (macro
+bench, schematic):
 
-+--------------------------+-------------+-------------+-------------+-------------+
-| Figure                   | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
-+==========================+=============+=============+=============+=============+
-| Energy a cycle, macro    | 13.5 pJ     | 10.9 pJ     | 11.1 pJ     | 17.0 pJ     |
-+--------------------------+-------------+-------------+-------------+-------------+
-| Energy a cycle, reference| 5.07 pJ     | 4.05 pJ     | 4.12 pJ     | 6.30 pJ     |
-+--------------------------+-------------+-------------+-------------+-------------+
-| Slew rise / fall         | 185 / 171 ps| 130 / 98 ps | 241 / 136 ps| 163 / 177 ps|
-+--------------------------+-------------+-------------+-------------+-------------+
-| Duty at the far end      | 51.6%       | 53.2%       | 51.7%       | 50.7%       |
-+--------------------------+-------------+-------------+-------------+-------------+
-| Trim code found          | 3           | 0           | 7           | 9           |
-+--------------------------+-------------+-------------+-------------+-------------+
-| Tank from mid-rail       | -6.1%       | +55.7%      | -20.9%      | -2.5%       |
-+--------------------------+-------------+-------------+-------------+-------------+
-| Power-down current       | 4.6 uA      | 3.8 uA      | 3.8 uA      | 5.8 uA      |
-+--------------------------+-------------+-------------+-------------+-------------+
-| Wake-up                  | 6.3 ns      | 6.9 ns      | 59.8 ns     | 4.1 ns      |
-+--------------------------+-------------+-------------+-------------+-------------+
++--------------------------------+-------------+-------------+-------------+-------------+
+| Figure                         | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
++================================+=============+=============+=============+=============+
+| Energy a cycle, macro          | 6.63 pJ     | 5.16 pJ     | 5.39 pJ     | 8.23 pJ     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| of which pulse generator       | 0.69 pJ     | 0.52 pJ     | 0.56 pJ     | 0.89 pJ     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| of which pre-drivers           | 2.00 pJ     | 1.52 pJ     | 1.61 pJ     | 2.59 pJ     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| of which core                  | 3.91 pJ     | 3.09 pJ     | 3.19 pJ     | 4.69 pJ     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| of which sense blocks          | 0.01 pJ     | 0.01 pJ     | 0.01 pJ     | 0.02 pJ     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Slew rise / fall               | 147 / 138 ps| 194 / 174 ps| 181 / 180 ps| 129 / 136 ps|
++--------------------------------+-------------+-------------+-------------+-------------+
+| Duty at the far end            | 50.7%       | 51.9%       | 48.7%       | 50.1%       |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Trim code found                | 6           | 12          | 5           | 4           |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Tank from mid-rail             | +0.2%       | +0.4%       | -0.6%       | -0.9%       |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Charge pushed back a cycle     | 50 fC       | 27 fC       | 37 fC       | 30 fC       |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Overshoot at the far end       | 67 mV       | 48 mV       | 59 mV       | 73 mV       |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Power-down current             | 4.4 uA      | 3.7 uA      | 3.6 uA      | 7.0 uA      |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Wake-up                        | 6.2 ns      | 6.6 ns      | 6.6 ns      | 4.0 ns      |
++--------------------------------+-------------+-------------+-------------+-------------+
 
 The power-down current is measured with clk_in and cal_clk running, the found
-code held in four kit flip-flops and the search's clock gate on the macro
-supply, averaged over 40 ns of a transient. The wake-up is released 300 ps
-before a falling edge of clk_in.
+code held in four kit flip-flops, and the search's clock gate on the macro
+supply. The wake-up is released 300 ps before a falling edge of clk_in.
 
 .. image:: edges_tt.png
 
-Two periods at typical after calibration (macro bench, tt_27C_1v80, code 3,
-schematic): the spine's far end of the macro and of the reference, and the
-tank, which falls on each rising edge and rises on each falling edge.
+Two periods at typical after calibration (``signoff sim signoff/sailclock.toml
+macro --corner tt_27C_1v80``, code 4, schematic, an earlier run with the
+pull-up at 146 um and the measurement 70 ns after the search): the spine's far end of the macro and of the reference, and
+the tank, which falls on each rising edge and rises on each falling edge. The
+far end's rise of about 65 mV above VDD before each falling edge is the
+overshoot line of the results table.
 
 .. image:: tank_tt.png
 
@@ -103,23 +156,20 @@ bench.
 Where the energy goes
 ---------------------
 
-The charge-sharing step is small. In the pulse generator bench at typical
-(``signoff sim signoff/sailclock.toml pulsegen --corner tt_27C_1v80``, code 8,
-schematic) the output reaches 13.5% of VDD at the rising hand-over and falls to
-78.4% at the falling one, so the recovered energy is roughly
-0.14 to 0.22 x 1.2 pF x VDD^2, or 0.5 to 0.8 pJ a cycle. Against it the macro
-switches, by an estimate from its device widths (not a measured figure), about
-2 pF of gates a cycle beyond the reference: the 300 um pull-up (drawn at
-L = 0.18 um to keep power-down leakage down), its three-stage pre-driver, the
-gate's two windows with their wide NOR and NAND drivers, and the delay line.
-The macro bench's totals (13.5 pJ against 5.07 pJ at typical) bear this out.
-The saving row is therefore far from its limit. The feasibility sweep in
-``doc/attempts/saving.rst`` reached the same conclusion with ideal-timed windows.
+Each block group has its own supply pin, and the macro bench integrates each
+pin's current times the supply over the 20 measured cycles. At typical the
+core (last stage, switch junctions and the load) spends 3.91 pJ a cycle, close
+to the 3.77 pJ that the bound gives for the load and the last stage. The gates
+and their drivers spend 2.00 pJ against the bound's 1.28 pJ, and the pulse
+generator 0.69 pJ against nothing in the bound. The reference of least energy
+at the macro's 147 ps worse edge (P/N 3.8, taper 5, ``make reference``) spends
+5.24 pJ, so the macro's saving at typical is about -26.5%. With ideal timing the bound at this slew
+is about +4% (note: Ideal-timing bound of the saving).
 
 Known limits of this cut
 ------------------------
 
-At ss, -40 C the rising window's gate does not swing far enough to open the
-NMOS switch, so the tank charges towards VDD and the search ends at code 0. At
-ss, 100 C the rising slew is 241 ps and the calibrated tank sits 21% of VDD
-below mid-rail. These rows stand open in ``signoff/pending``.
+The saving row is out of reach by analysis and stands unmet. The pulse
+generator spends more than twice its 0.3 pJ budget. The precharge is weak at
+ss, -40 C (362 kOhm), and the start-up bench, the scaled search waits and the
+power-down budget lines are not built yet. Each stands in ``signoff/pending``.

@@ -114,5 +114,5 @@ cspine4 far 0 0.3p
 .meas tran tank_charge_fc param='1e15*20p*(tank_end-tank_begin)'
 .meas tran overshoot_mv param='1e3*max(far_top-vdd, -far_bottom)'
 .meas tran overlap_ps param='min(overlap_r_ps, overlap_f_ps)'
-.meas tran share_pct param='min(hand_r_pct, 100-hand_f_pct)'
+.meas tran remaining_pct param='min(100-hand_r_pct, hand_f_pct)'
 .end

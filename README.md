@@ -28,40 +28,41 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
 
 ## Results
 
-The figures below come from the macro bench (`benches/macro/macro.py`) run as
-`signoff sim signoff/sailclock.toml macro --corner NAME`, one corner at a
-time, on the schematic netlists with estimated wire loads. The tt_27C_1v80 run
-used the pull-up at 146 um; the other three used 146 um as well, before it was
-widened to 156 um for the rising slew at ss_m40C_1v62 (the pulse generator
-bench gives 194 ps there at 156 um). The reference column of the saving is
-the least-energy reference of `make reference` (5.15 pJ at tt). No layout is
-drawn yet. Rows marked open stand in `signoff/pending`, and `signoff run`
-prints every row at every corner.
+Every figure below comes from `signoff run signoff/sailclock.toml` in a clean
+run of `.ci/run` (macro bench, `benches/macro/macro.py`, on the schematic
+netlists with estimated wire loads), except where a row names another run. No
+layout is drawn yet. Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 | Status |
 |---|---|---|---|---|---|---|
-| Trim code found | 2 to 13 (issue) | 4 | 12 | 4 | 3 | |
-| Tank from mid-rail after calibration, transistors | within 4% of VDD | -1.2% | +0.8% | -1.7% | -0.2% | met |
-| Saving against the reference | at least 8% | -29% | | | | open, out of reach by analysis |
-| Slew, 10 to 90% | at most 200 ps | 155 ps | 202 ps | 191 ps | 136 ps | ss_m40C_1v62 before the pull-up was widened |
-| Duty cycle | 47 to 53% | 50.6% | 51.8% | 48.7% | 50.2% | met |
-| Wake-up | at most 40 ns | 6.2 ns | no wake (slew) | 6.6 ns | 4.0 ns | ss_m40C_1v62 follows the slew |
-| Power-down current | at most 10 uA at ff | 4.5 uA | 3.7 uA | 3.6 uA | 6.9 uA | met |
-| Active power | at most 4.5 mW at tt | 3.33 mW | | | | met |
-| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.70, 1.96, 3.95, 0.01 | 0.54, 1.49, 3.08, 0.01 | 0.58, 1.58, 3.21, 0.01 | 0.92, 2.54, 4.72, 0.02 | |
-| Charge pushed back into the tank a cycle | | 79 fC | 24 fC | 52 fC | 56 fC | |
-| Overshoot at the far end | | 65 mV | 46 mV | 56 mV | 74 mV | |
-| Tank time constant (wake deck) | | 39 ns | not fitted | 41 ns | not fitted | |
+| Function (function_ok) | 1 | 1 | 1 | 1 | 1 | met |
+| Trim code found | 2 to 13 | 6 | 12 | 5 | 4 | |
+| Tank from mid-rail after calibration (tank_transistor) | within 4% of VDD | +0.2% | +0.4% | -0.6% | -0.9% | met |
+| Saving against the reference | at least 8% | -28.6% | -25.6% | -28.8% | -27.1% | open, out of reach by analysis |
+| Slew, 10 to 90%, rise / fall | at most 200 ps | 147 / 138 ps | 194 / 174 ps | 181 / 180 ps | 129 / 136 ps | met |
+| Duty cycle | 47 to 53% | 50.7% | 51.9% | 48.7% | 50.1% | met |
+| Wake-up | at most 40 ns | 6.2 ns | 6.6 ns | 6.6 ns | 4.0 ns | met |
+| Power-down current | at most 10 uA at ff | 4.4 uA | 3.7 uA | 3.6 uA | 7.0 uA | met |
+| Active power | at most 4.5 mW at tt | 3.31 mW | | | | met |
+| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.69, 2.00, 3.91, 0.01 | 0.52, 1.52, 3.09, 0.01 | 0.56, 1.61, 3.19, 0.01 | 0.89, 2.59, 4.69, 0.02 | |
+| Charge pushed back into the tank a cycle (backflow_fc) | | 50 fC | 27 fC | 37 fC | 30 fC | |
+| Overshoot at the far end | | 67 mV | 48 mV | 59 mV | 73 mV | |
+| Tank time constant, wake deck (tank_tau_ns) | | 36 ns | not fitted | 6.6 ns (fit on a small step) | 39 ns | |
 
-At tt the macro spends 6.65 pJ a cycle against the reference's 5.15 pJ at the
-same worse-edge slew, a saving of -29%. With ideal timing the bound at that
-slew is about +4% (note: Ideal-timing bound of the saving); the gap is the
-pulse generator and the gate drivers (2.66 pJ against the bound's 1.28 pJ).
-The attempts are in `doc/attempts/saving.rst`.
+The saving rows compare with the reference that was committed when CI ran
+(P/N 3.8, taper 5, 5.15 pJ at tt, sized to a 154 ps worse edge). The macro's
+worse edge is now 147 ps, so that run's slew_match row read 4.9% and failed.
+`make reference` has since re-sized the reference to 147.2 ps (5.24 pJ at tt,
+`doc/reference_sweep.rst`), which puts the saving at typical near -26.5% by the
+two runs' energies. With ideal timing the bound at this slew is about +4%
+(note: Ideal-timing bound of the saving). The gap is the pulse generator and
+the gate drivers: 2.69 pJ a cycle against the bound's 1.28 pJ. The attempts are
+in `doc/attempts/saving.rst`.
 
-These dev runs measured 70 ns after the search, which left the tank drifting
-by 0.27 to 0.35% of VDD over the measured cycles, so function_ok read 0 at all
-but ff. The bench now waits 150 ns, about 3.7 tank time constants at tt.
+The pulse generator's block rows (both windows, gap, overlap, switch gate swing
+and the hand-over, at codes 0, 7, 8 and 15) run at four corners. Code 0 gives no
+falling window at ss_m40C_1v62, and at code 15 the falling window opens before
+the pull-up is off at tt and ff; both are open.
 
 ## Using it
 
@@ -80,8 +81,10 @@ contain; only a run that ends in `SIGNOFF PASS` is signed off.
 | `make check` | the tests (`pytest`), then `signoff run signoff/sailclock.toml`; this is the test command that CI runs |
 | `make cal`, `make layout` | not built yet; each stops with a message that names what is missing |
 
-CI (`.ci/run`) installs its Python packages, prints `signoff/pending` and runs
-`make check`. A clean run took 18 minutes on 8 cores, most of it in the four corners of the macro bench (about 9 minutes each, in parallel) and the planted fault's rerun at typical.
+CI (`.ci/run`) installs its Python packages, prints `signoff/pending`, runs
+`make check` and prints the CPU time of all it ran. A clean run took 7 minutes
+on 8 cores, most of it in the four corners of the macro bench (about 7 minutes
+each, in parallel). The planted fault now runs on the pulse generator bench.
 
 ## Layout of the repository
 
