@@ -12,7 +12,7 @@ CORNER = $(C)_$(subst -,m,$(T))C_$(subst .,v,$(V))
 
 include benches/macro/cosim.mk
 
-.PHONY: all typ corner wake reference check test signoff sweep cal layout clean
+.PHONY: all typ corner wake reference check test signoff sweep crossings energy cal layout clean
 
 all: build/cosim/cal.vvp
 
@@ -37,6 +37,18 @@ reference:
 # Feasibility sweep of the last stage and gate
 sweep:
 	$(PYTHON) benches/sweep/feasibility.py --out build/sweep
+
+# Block benches at the range crossings, outside CI (doc/crossings.rst)
+CROSSINGS := ss_m40C_1v98,ff_100C_1v62,ss_m40C_1v62_low,ff_100C_1v98_high
+crossings:
+	for bench in comparator comparator_offset divider precharge; do \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || exit 1; done
+	$(SIGNOFF) sim signoff/crossings.toml pulsegen --corner $(CROSSINGS) --at code=0,7,8,15 -j 3 --out build/crossings/pulsegen
+	$(SIGNOFF) sim signoff/crossings.toml pulsegen_pd --corner $(CROSSINGS) --at release_phase=1.2e-9 -j 3 --out build/crossings/pulsegen_pd
+
+# Pulse generator energy a cycle by sub-block, at typical
+energy:
+	$(PYTHON) benches/sweep/pulsegen_energy.py --corner tt_27C_1v80 --code 8
 
 test:
 	$(PYTHON) -m pytest -v tests

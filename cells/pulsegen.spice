@@ -80,11 +80,11 @@ Xpre pre_b pre vdd vss inv wn=0.84 wp=1.68
 
 * Delay line
 * Every edge of the sequence is a tap of this line or of the trim chain, all minimum-length stages.
-* Even taps rise on the rising edge of clk. Taps 4 and 8 feed both command gates, so they are twice minimum.
-Xline1 clock line1 vdd vss inv
-Xline2 line1 line2 vdd vss inv
+* Even taps rise on the rising edge of clk. Taps 2 and 8 feed both command gates, so they and tap 1 are widened.
+Xline1 clock line1 vdd vss inv wn=0.84 wp=1.68
+Xline2 line1 line2 vdd vss inv wn=1.2 wp=2.4
 Xline3 line2 line3 vdd vss inv
-Xline4 line3 line4 vdd vss inv wn=0.84 wp=1.68
+Xline4 line3 line4 vdd vss inv
 Xline5 line4 line5 vdd vss inv
 Xline6 line5 line6 vdd vss inv
 Xline7 line6 line7 vdd vss inv
@@ -97,18 +97,19 @@ Xtrim0_inv trim0 trim0_b vdd vss inv
 Xtrim3_inv trim3 trim3_b vdd vss inv
 
 * Trimmed start of the falling window
-* Four starved stages from tap 3 add about 5 ps a code at tt (112 ps from code 0 to 15, 230 ps at ss_m40C_1v62).
+* Four starved stages from tap 3 add about 8 ps a code at tt (123 ps from code 0 to 15, 220 ps at ss_m40C_1v62).
 * The least significant bit is on the last stage, whose slow edge the NAND sees directly.
-Xstart0 line3 start0 trim1 vdd vss slow_fall wstrong=3 wweak=0.7
-Xstart1 start0 start1 trim3_b vdd vss slow_rise wstrong=1.5 wweak=0.6
-Xstart2 start1 start2 trim2 vdd vss slow_fall wstrong=3 wweak=0.48
-Xstart3 start2 start trim0_b vdd vss slow_rise wstrong=1.5 wweak=2.2
+Xstart0 line3 start0 trim1 vdd vss slow_fall wstrong=6 wweak=0.87
+Xstart1 start0 start1 trim3_b vdd vss slow_rise wstrong=3 wweak=0.68
+Xstart2 start1 start2 trim2 vdd vss slow_fall wstrong=6 wweak=0.52
+Xstart3 start2 start trim0_b vdd vss slow_rise wstrong=3 wweak=3.1
 
 * Buffer commands
-* Both halves of the last stage turn off at tap 4 and on at tap 8, so the high phase is one line delay
-* from each clk edge. The NOR's stacked PMOS is 5 um so that its rise matches the NAND's fall at ss_m40C_1v62.
-Xup_cmd line8 line4 up_cmd vdd vss nand wn=2.2 wp=2.2
-Xdn_cmd line8 line4 dn_cmd vdd vss nor wn=0.42 wp=5
+* Both halves of the last stage turn off at tap 2 and on at tap 8, so the high phase is one line delay
+* from each clk edge. Turning off at tap 2 keeps the falling gap positive at code 15 at ff_100C_1v98.
+* The NOR's stacked PMOS is 5 um so that its rise matches the NAND's fall at ss_m40C_1v62.
+Xup_cmd line8 line2 up_cmd vdd vss nand wn=2.2 wp=2.2
+Xdn_cmd line8 line2 dn_cmd vdd vss nor wn=0.42 wp=5
 
 * Window commands
 * Both windows close at tap 10, two stages after the last stage turns on. The rising window opens at tap 7,

@@ -42,8 +42,9 @@ Pins
 
 The search ``sailclock_cal`` (``rtl/sailclock_cal.sv``) has the ports cal_clk
 (100 MHz), rst_n, start, pd, cmp_out, trim[3:0], cmp_clk and done. It resets to
-code 8, runs SETTLE = 16 cal_clk cycles before each strobe, keeps its code through
-power-down, and waits RECOVER = 128 cycles after pd falls before a new search.
+code 8, waits 32, 26, 20 and 13 cal_clk cycles before the strobes of its four bits
+(SETTLE = 32 scaled by 1, 0.8, 0.6 and 0.4), keeps its code through
+power-down, and waits RECOVER = 150 cycles after pd falls before a new search.
 
 Edge sequence
 -------------
@@ -54,7 +55,7 @@ the gated clock. Even taps rise on the rising edge of clk_in.
 +-------------------------------+-----------------------+-----------------------+
 | Event                         | Rising output         | Falling output        |
 +===============================+=======================+=======================+
-| Opposing half of the last     | tap 4                 | tap 4                 |
+| Opposing half of the last     | tap 2                 | tap 2                 |
 | stage turns off               |                       |                       |
 +-------------------------------+-----------------------+-----------------------+
 | Switch opens                  | tap 7                 | tap 3 through four    |
@@ -77,26 +78,25 @@ code=N`` (schematic, pull-up 156 um):
 +------------------------------------+-------------+-------------+-------------+-------------+
 | Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +====================================+=============+=============+=============+=============+
-| Rising: gap, lead, overlap (ps)    | 43, 68, 148 | 98, 87, 267 | 52, 92, 218 | 18, 64, 93  |
+| Rising: gap, lead, overlap (ps)    | 148, 58, 144| 260, 79, 264| 207, 78, 212| 94, 54, 88  |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Falling lead at code 0, 8, 15 (ps) | 40, 113, 177| none, 151,  | 30, 137, 241| 42, 89, 139 |
-|                                    |             | 247         |             |             |
+| Falling lead at code 0, 8, 15 (ps) | 24, 96, 153 | none, 152,  | 16, 126, 216| 21, 68, 111 |
+|                                    |             | 237         |             |             |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Falling overlap at code 8 (ps)     | 133         | 201         | 204         | 100         |
+| Falling overlap at code 8 (ps)     | 128         | 198         | 200         | 95          |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Falling gap at code 15 (ps)        | -16         | 1           | -1          | -20         |
+| Falling gap at code 15 (ps)        | 123         | 193         | 194         | 91          |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Slew rise / fall at code 8 (ps)    | 147 / 143   | 194 / 163   | 181 / 187   | 129 / 141   |
+| Slew rise / fall at code 8 (ps)    | 143 / 137   | 191 / 160   | 176 / 181   | 125 / 135   |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Duty at code 8                     | 50%         | 52%         | 48%         | 50%         |
+| Duty at code 8                     | 51%         | 52%         | 50%         | 50%         |
 +------------------------------------+-------------+-------------+-------------+-------------+
 
 The gap is the time from the opposing half's turn-off to the switch's opening,
 the lead from the switch's opening to the last stage's turn-on, and the overlap
 from that turn-on to the switch's close, each at the gates' mid-rail. The
 falling window's lead grows with the code. At ss_m40C_1v62 code 0 gives no
-window, and at code 15 the falling window opens before the pull-up is off at
-tt and ff; both stand open in ``signoff/pending``.
+window, which stands open in ``signoff/pending``.
 
 Results
 -------

@@ -82,12 +82,14 @@ stands in ``signoff/pending`` with its figure.
    * - R12
      - The search ended on a dead code and decided on an unsettled tank
      - Every code gives a falling window at tt, ss_100C_1v62 and ff_100C_1v98,
-       and the trim delay falls monotonically with the code at four corners.
-       The tank's time constant is fitted in the wake deck. Waits scaled to
-       each bit's step are not built yet
+       and the trim delay falls with the code at four corners. The tank's
+       time constant is fitted on a step at the found code (67 to 91 ns, the
+       slowest at ss_100C_1v62). The search waits 32, 26, 20 and 13 cycles of
+       cal_clk for its four bits (3.5, 2.9, 2.2 and 1.4 time constants at the
+       slowest corner), and the bench measures 280 ns after done
      - Rows tank_transistor and pulsegen_window (codes 0, 7, 8, 15);
        tank_tau_ns printed by the macro bench
-     - partly
+     - yes
    * - R13
      - Window edges came through long-channel buffers that did not track the
        line
@@ -98,15 +100,19 @@ stands in ``signoff/pending`` with its figure.
      - yes
    * - R14
      - Wake figures came from a 60 ns record started from a forced tank
-     - The record after release is 120 ns. Starting from the calibrated
-       steady state and the 20-cycle rule are not built yet
-     - Wake row at four corners
+     - The record after release is 120 ns, and wake needs 20 good cycles, so a
+       pass found only at the end of the record fails. Starting from the
+       calibrated steady state and releasing at three phases are not built
+     - Wake row at four corners; measure.py test of a pass only at the
+       record's end
      - partly
    * - R15
      - Start-up from 0 V was never shown
-     - Not built
-     - Start-up bench and row (listed open)
-     - no
+     - A start-up bench (benches/macro/startup.py) ramps the supply from 0 V
+       with pd held, releases pd at 18 us and runs a search. The precharge's
+       NMOS is now a 2 um LVT device, so the divider sets the settling
+     - Rows startup and startup_first_decision at four corners
+     - yes
    * - R16
      - Window close and last-stage turn-on rested on unlike paths
      - The close is a fixed two stages after the tap that turns the last stage
@@ -133,7 +139,7 @@ stands in ``signoff/pending`` with its figure.
      - yes
    * - R20
      - Last stage three times the reference's; no measured energy split
-     - Last stage 146 um at L = 0.16 um and 47 um; per-group supply pins; the
+     - Last stage 156 um at L = 0.16 um and 47 um; per-group supply pins; the
        bench prints each group's energy and the overshoot
      - Active-power row; energy lines at four corners
      - yes
@@ -145,7 +151,8 @@ stands in ``signoff/pending`` with its figure.
    * - R22
      - The trim's earliest start could open the falling window while the
        pull-up conducts
-     - The trim only adds delay after the earliest start
+     - The last stage's halves turn off at tap 2, so the falling gap at code
+       15 is 91 ps at ff_100C_1v98; the trim only adds delay after it
      - Row falling_gap at code 15, four corners
      - yes
    * - R23
@@ -157,13 +164,15 @@ stands in ``signoff/pending`` with its figure.
    * - R24
      - A 1 MOhm divider cannot close the power-down budget
      - Pull-up length 0.16 um from the measured leakage against drive sweep
-       (benches/sweep/pullup_length.py); divider kept at 500 kOhm. RECOVER and
-       the budget's lines are not changed yet
-     - pd_current row
-     - partly
+       (benches/sweep/pullup_length.py); divider kept at 500 kOhm; RECOVER =
+       150 cycles, 5 x 144 kOhm x 2 pF at ss_100C_1v62. The wake deck prints
+       the power-down current of each block group
+     - pd_current row; pd_pulsegen_ua, pd_predriver_ua, pd_core_ua,
+       pd_sense_ua and pd_bench_logic_ua printed by the macro bench
+     - yes
    * - R25
      - The search is long at transistor level
-     - The planted circuit fault now runs on the pulse generator bench. Scaled
-       waits and model-run searches are not built yet
+     - Each bit's wait is scaled to its step, and the planted circuit fault
+       runs on the pulse generator bench. Searches on the model are not built
      - CI time printed by .ci/run
      - partly

@@ -61,12 +61,14 @@ Falling window collapsed at low trim codes
 
 In the first cut of the pulse generator the falling window was formed from
 edges with different delay structures, so at ff its dead times went negative
-and at ss, -40 C the window collapsed at code 8. The window edges and both
-buffer commands now come from taps of one delay line. The window gate still
-cannot swing a window much shorter than 80 ps, so codes 0 to 3 give no falling
-window at typical (code 4 gives 34 ps, code 8 112 ps, code 15 152 ps, from
-``signoff sim signoff/sailclock.toml pulsegen --corner tt_27C_1v80 --at code=N``,
-schematic). This is open and listed in ``signoff/pending``.
+and at ss, -40 C the window collapsed at code 8. In the second cut, whose
+window edges and buffer commands came from taps of one delay line but whose
+window gate still had long-channel buffers, codes 0 to 3 gave no falling window
+at typical (code 4 gave 34 ps, code 8 112 ps, code 15 152 ps, from ``signoff
+sim signoff/sailclock.toml pulsegen --corner tt_27C_1v80 --at code=N``,
+schematic). The datasheet of that cut quoted an earlier state of the same
+command (65 ps at code 0). The present cut gives a window at every code at
+typical (130 ps at code 0, 225 ps at code 8, 287 ps at code 15, same command).
 
 Rising window collapses at ss, -40 C
 ------------------------------------
@@ -75,11 +77,11 @@ The window edges pass through buffers whose first stage is drawn with a long
 channel (0.25 and 0.3 um) to set the windows at typical. Long and short channels
 do not slow alike, so the rising window is 98 ps at typical, 151 ps at
 ss, 100 C and zero at ss, -40 C, where its gate reaches only 29% of VDD
-(``signoff sim signoff/sailclock.toml pulsegen --corner C``, schematic). The
-tank then charges towards VDD and the search ends at code 0. Equal long channels
-on both edges were tried and did not track either. The fix is open: the window
-edges must come from short-channel stages of one structure, and the window gate
-must swing within the window. It is listed in ``signoff/pending``.
+(``signoff sim signoff/sailclock.toml pulsegen --corner C``, schematic, second
+cut). The tank then charged towards VDD and the search ended at code 0. Equal
+long channels on both edges were tried and did not track either. Every window
+edge now comes from minimum-length stages of one line, and the rising gate
+swings 108% of VDD at ss, -40 C.
 
 Wake deck shorted the comparator output
 ---------------------------------------
@@ -157,3 +159,56 @@ The power-down deck averaged the source current over 20 ns from 6 ns after pd
 was asserted, so the package's 100 pF recharge was inside the average and the
 figure read -0.24 uA at typical. The deck now measures through a 0 V meter after
 the decoupling capacitor and starts the average 10 ns after entry.
+
+Falling window opened while the pull-up conducted
+-------------------------------------------------
+
+With both halves of the last stage turned off at tap 4, the trim's earliest
+start (code 15) opened the PMOS switch 16 ps before the pull-up's gate reached
+mid-rail at tt and 20 ps before at ff_100C_1v98 (pulse generator bench). The
+halves now turn off at tap 2, two stages earlier, which leaves a falling gap of
+91 ps at code 15 at ff_100C_1v98. The rising gap grows by the same two stages,
+which adds latency before the 10% point and no slew.
+
+Tank balance at the top of the trim range at ss_m40C_1v62
+---------------------------------------------------------
+
+With the falling switch at 26 um the tank balanced near code 0 at tt,
+ss_100C_1v62 and ff_100C_1v98 but near code 15 at ss_m40C_1v62, where the PMOS
+switch is weakest. The pulse generator bench's tank charge a cycle at mid-rail
+against the code showed the spread. The switch is now 22 um, which moves every
+corner's balance up, and the trim's steps were raised by half, so the balance
+falls at codes 7, 8, 6 and 12 to 13 (tt, ff_100C_1v98, ss_100C_1v62,
+ss_m40C_1v62). Code 0 at ss_m40C_1v62 still gives no falling window.
+
+Tank still moving during the measured cycles
+--------------------------------------------
+
+The macro bench measured 70 ns after the search ended, and the tank still
+drifted by 0.27% of VDD over the 20 measured cycles at tt, so function_ok read
+0. A first fit of the tank's time constant on the 120 ns after a wake-up gave
+36 to 47 ns, but it took the last five periods as the balance, which the tank
+had not reached. Fitting each period's change against the level, on a 3% step
+held for 400 ns at the found code, gives 67 ns at tt, 75 ns at ss_m40C_1v62 and
+91 ns at ss_100C_1v62. The search now waits 3.5 time constants of the slowest
+corner for its first bit, scaled down for the others, and the bench measures
+280 ns after done.
+
+Precharge too weak at ss, -40 C
+-------------------------------
+
+The precharge's 1 um nfet_01v8 had 0.2 V of overdrive at mid-rail at
+ss_m40C_1v62, so its on-resistance was 362 kOhm and the tank was still 29.7 mV
+from vmid 40 us after pd (precharge bench). The NMOS is now a 2 um
+nfet_01v8_lvt, 56 kOhm there, and the time constant is 5.7 us, set mostly by
+the divider's Thevenin resistance.
+
+Comparator offset read from too coarse a time step
+--------------------------------------------------
+
+The comparator offset bench ran with ``.tran 1n``, so ngspice's largest time
+step was 1 ns against a decision of 0.45 to 1.75 ns, and the trip read
+-15.6 mV at tt_27C_1v80 with no mismatch. The same deck at a 20 ps step gives
+-0.11 mV, and the comparator bench, which steps at 10 ps, decides correctly at
+5 mV either side (runs recorded in the page on the range crossings). The bench
+now steps at 50 ps.

@@ -3,8 +3,8 @@
 `timescale 1ns/1ps
 
 module sailclock_cal #(
-  parameter int SETTLE  = 16,
-  parameter int RECOVER = 128
+  parameter int SETTLE  = 32,
+  parameter int RECOVER = 150
 ) (
   input  logic       cal_clk,
   input  logic       rst_n,
@@ -16,6 +16,10 @@ module sailclock_cal #(
   output logic       done
 );
 
+  // Wait for each bit in proportion to its step: SETTLE for the MSB, then 0.8, 0.6 and 0.4 of it
+  localparam int SETTLE_BIT2 = (4 * SETTLE + 4) / 5;
+  localparam int SETTLE_BIT1 = (3 * SETTLE + 4) / 5;
+  localparam int SETTLE_BIT0 = (2 * SETTLE + 4) / 5;
   localparam int LONGEST = (RECOVER > SETTLE) ? RECOVER : SETTLE;
   localparam int COUNT_BITS = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 
@@ -27,6 +31,7 @@ module sailclock_cal #(
   logic [3:0]            trial, code;
   logic                  clear_n, enable, gated_clk;
   logic                  recover_end, settle_end, launch;
+  logic [COUNT_BITS-1:0] settle_last;
 
   // Synchronise the release of pd, whose assertion acts at once
   always_ff @(posedge cal_clk or negedge rst_n or posedge pd)
@@ -59,7 +64,15 @@ module sailclock_cal #(
 
   // Decode the step ends
   assign recover_end = recovering && (count == COUNT_BITS'(RECOVER - 1));
-  assign settle_end  = settling && (count == COUNT_BITS'(SETTLE - 1));
+  always_comb
+    case (bit_index)
+      2'd3:    settle_last = COUNT_BITS'(SETTLE - 1);
+      2'd2:    settle_last = COUNT_BITS'(SETTLE_BIT2 - 1);
+      2'd1:    settle_last = COUNT_BITS'(SETTLE_BIT1 - 1);
+      default: settle_last = COUNT_BITS'(SETTLE_BIT0 - 1);
+    endcase
+
+  assign settle_end  = settling && (count == settle_last);
   assign launch      = request && ((!recovering && !settling && !strobe && !wake_pending)
                                    || recover_end);
 

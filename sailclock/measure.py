@@ -16,6 +16,7 @@ WAKE_COLUMNS = ("clk_mac", "out_mac", "isup_mac", "vdd_mac", "tank")
 
 WAKE_SLEW_LIMIT = 200e-12
 WAKE_TANK_LIMIT = 0.10
+WAKE_CYCLES = 20
 TANK_ERROR_LIMIT_PCT = 10.0
 TANK_DRIFT_LIMIT_PCT = 0.2
 TANK_WINDOW = 0.1
@@ -219,23 +220,22 @@ def backflow(time, out, tank, rises, falls, capacitance, span):
 
 
 def tank_time_constant(time, tank, start, period):
-    """Time constant of the tank's approach to its balance after start.
+    """Time constant of the tank's approach to its balance after a step at start.
 
-    Each period's mean is taken; the balance is the mean of the last five.
-    The fit runs over the first periods whose distance from the balance is
-    above 3 mV, and needs at least four of them.
+    Each period's mean is taken, and the change from one period to the next is
+    fitted against the level, so the balance need not be reached in the record.
+    Changes below 0.1 mV a period are left out. At least eight must remain.
     """
     begins = np.arange(start, time[-1] - period, period)
     means = np.array([mean(time, tank, begin, begin + period) for begin in begins])
     if len(means) < 10:
-        raise MeasureError("the record after release is too short to fit the tank's time constant")
-    distance = np.abs(means - means[-5:].mean())
-    kept = 0
-    while kept < len(distance) and distance[kept] > TAU_FLOOR:
-        kept += 1
-    if kept < 4:
+        raise MeasureError("the record after the step is too short to fit the tank's time constant")
+    change = np.diff(means) / period
+    level = (means[1:] + means[:-1]) / 2
+    kept = np.abs(change) * period > 1e-4
+    if np.count_nonzero(kept) < 8:
         return None
-    slope = np.polyfit(begins[:kept], np.log(distance[:kept]), 1)[0]
+    slope = np.polyfit(level[kept], change[kept], 1)[0]
     return -1 / slope if slope < 0 else None
 
 
@@ -348,6 +348,13 @@ def measure_wake(data, vdd, pd_start, pd_end, release):
     require(data, WAKE_COLUMNS)
     time = data["time"]
     figures = {"pd_current_ua": mean(time, data["isup_mac"], pd_start, pd_end) * 1e6}
+
+    # Split the power-down current by block group; the rest is the bench's flip-flops, clock gate and buffers
+    groups = [group for group in GROUPS if f"i_{group}" in data]
+    for group in groups:
+        figures[f"pd_{group}_ua"] = mean(time, data[f"i_{group}"], pd_start, pd_end) * 1e6
+    if groups:
+        figures["pd_bench_logic_ua"] = figures["pd_current_ua"] - sum(figures[f"pd_{group}_ua"] for group in groups)
     if not time[0] <= release < time[-1]:
         raise MeasureError(f"release time {release:.4g} s is outside the data")
 
@@ -370,6 +377,10 @@ def measure_wake(data, vdd, pd_start, pd_end, release):
             break
         first_good = index
 
+    # Ask for 20 good cycles, so a pass found only near the end of the record fails
+    if first_good is not None and len(after) - first_good < 2 * WAKE_CYCLES:
+        first_good = None
+
     # Reject an output that stops following the input before the end of the file
     if first_good is not None:
         begin = after[first_good][0]
@@ -385,12 +396,6 @@ def measure_wake(data, vdd, pd_start, pd_end, release):
         figures["wake_ns"] = (after[first_good][0] - release) * 1e9
         figures["wake_ok"] = 1
 
-    # Tank time constant from its approach after release
-    period = float(np.median(np.diff(input_edges))) if len(input_edges) > 2 else None
-    if period:
-        tau = tank_time_constant(time, data["tank"], release + period, period)
-        if tau is not None:
-            figures["tank_tau_ns"] = tau * 1e9
     return figures
 
 

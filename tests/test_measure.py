@@ -376,7 +376,7 @@ def test_code_range(tmp_path, capsys, code, ok):
 
 # Power-down and wake
 
-def wake_bench(slow_edges, count=CYCLES + 4):
+def wake_bench(slow_edges, count=CYCLES + 24):
     """Bench with power-down current and slow edges after release."""
     data = bench(count=count)
     time = data["time"]
@@ -429,8 +429,33 @@ def test_wake_needs_tank_near_mid_rail(tmp_path, capsys):
     assert result["wake_ns"] == pytest.approx((first_good - 4e-9) * 1e9, abs=1e-3)
 
 
+def test_wake_pass_only_at_record_end_fails(tmp_path, capsys):
+    # Good edges in the last 5 cycles only, fewer than the 20 that wake needs
+    count = CYCLES + 24
+    data = wake_bench(count - 5, count=count)
+    path = write(tmp_path / "bench.txt", data)
+    result = wake(capsys, path)
+    assert result["wake_ok"] == 0
+    assert result["wake_ns"] == pytest.approx((data["time"][-1] - 4e-9) * 1e9, abs=1e-3)
+
+
 def test_wake_fails_when_output_stops(tmp_path, capsys):
     data = wake_bench(0)
     data["out_mac"] = np.where(data["time"] < 12e-9, data["out_mac"], 0.0)
     result = wake(capsys, write(tmp_path / "bench.txt", data))
     assert result["wake_ok"] == 0
+
+
+# Tank time constant
+
+def test_tank_time_constant_of_an_exponential():
+    time = np.linspace(0, 400e-9, 40001)
+    tank = VDD / 2 + 0.09 * np.exp(-time / 45e-9)
+    tau = measure.tank_time_constant(time, tank, 0.0, PERIOD)
+    assert tau == pytest.approx(45e-9, rel=0.02)
+
+
+def test_tank_time_constant_without_a_step():
+    time = np.linspace(0, 400e-9, 40001)
+    tank = np.full(time.size, VDD / 2)
+    assert measure.tank_time_constant(time, tank, 0.0, PERIOD) is None

@@ -36,7 +36,7 @@ shold difference held 0 strobe_source sample
 chold held 0 1p
 .model sample sw vt=-0.1 vh=0 ron=1 roff=1e15
 
-.tran 1n {stop}
+.tran 50p {stop}
 
 * First strobe that decides high
 * The first strobe sets out low, so the rise counted after it is the trip.

@@ -13,9 +13,11 @@ from sailclock import measure  # noqa: E402
 PERIOD = 2e-9
 GROUPS = ("pulsegen", "predriver", "core", "sense")
 PROBE_SLOPE = 0.8e9
+TAU_RECORD = 400e-9
 CAL_PERIOD = 10e-9
 MEASURED_CYCLES = 20
-SETTLING = 150e-9
+SETTLING = 280e-9
+SETTLE = 32
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -91,6 +93,11 @@ def run_spice(folder, name, deck):
         for key, value in re.findall(r"(\w+)=(\S+)", line):
             found[key.lower()] = float(value)
     return found
+
+
+def search_waits(settle):
+    """cal_clk cycles the search waits before each bit's strobe, most significant first."""
+    return [settle] + [(share * settle + 4) // 5 for share in (4, 3, 2)]
 
 
 def compile_search(folder, settle):
@@ -176,7 +183,7 @@ wrdata calibrate.txt clk_mac clk_ref out_mac out_ref vsup_mac isup_mac vsup_ref 
     return text
 
 
-def wake_deck(vdd, code, pd_start, release, end):
+def wake_deck(vdd, code, tank, pd_start, release, end, name):
     text = f"sailclock power-down and wake-up\n{header()}"
     text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
     text += macro("vdd_mac") + spine("mac", "mac_out")
@@ -193,11 +200,16 @@ def wake_deck(vdd, code, pd_start, release, end):
     text += kit("dlclkp_1", "gate", {"CLK": "cal_clk", "GATE": "0", "GCLK": "gclk"}, "vdd_mac")
     text += "Rcmp cmp_clk 0 1k\n"
 
-    # pd through a kit buffer on the macro supply
-    text += f"Vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start + 50e-12} {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\nRpd pd_src pd_in 50\n"
+    # pd through a kit buffer on the macro supply, never asserted when pd_start is None
+    if pd_start is None:
+        text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n"
+    else:
+        text += f"Vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start + 50e-12} {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\nRpd pd_src pd_in 50\n"
     text += kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_mac")
-    text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
+    # Start from the calibrated steady state
+    text += f".ic v(xmac.tank)={tank} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={tank}\n"
     text += ".save v(clk_mac) v(mac_far) i(vsup_mac) v(vdd_mac) v(xmac.tank)\n"
+    text += ".save " + " ".join(f"i(vgroup_{group})" for group in GROUPS) + "\n"
     text += f"""
 .tran 5p {end}
 .control
@@ -207,10 +219,14 @@ let out_mac = v(mac_far)
 let isup_mac = -i(vsup_mac)
 let vdd_mac = v(vdd_mac)
 let tank = v(xmac.tank)
+let i_pulsegen = i(vgroup_pulsegen)
+let i_predriver = i(vgroup_predriver)
+let i_core = i(vgroup_core)
+let i_sense = i(vgroup_sense)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wake.txt clk_mac out_mac isup_mac vdd_mac tank
+wrdata {name}.txt clk_mac out_mac isup_mac vdd_mac tank i_pulsegen i_predriver i_core i_sense
 echo RESULT finished=1
 .endc
 .end
@@ -232,12 +248,13 @@ def run_measure(arguments):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settle = int(os.environ.get("SAILCLOCK_SETTLE", "16"))
+    settle = int(os.environ.get("SAILCLOCK_SETTLE", str(SETTLE)))
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
     compile_search(folder, settle)
 
     # Calibrate, settle at least three tank time constants, measure 20 cycles
-    search_end = 60e-9 + 4 * (settle + 2) * CAL_PERIOD
+    waits = search_waits(settle)
+    search_end = 60e-9 + (sum(waits) + 2 * len(waits)) * CAL_PERIOD
     end = search_end + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
     found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, search_end - 250e-9))
     code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
@@ -250,11 +267,34 @@ def main():
     active = run_measure([str(folder / "calibrate.txt"), "--vdd", str(vdd), "--start", str(start),
                           "--cycles", str(MEASURED_CYCLES), "--code", str(code), "--tank-farad", str(capacitance)])
 
-    # Power down with both clocks running, then wake at the phase 300 ps before clk_in falls
-    pd_start, release = 31.2e-9, 131e-9 + PERIOD / 2 - 300e-12
-    run_spice(folder, "wake", wake_deck(vdd, code, pd_start, release, release + 120e-9))
-    sleep = run_measure([str(folder / "wake.txt"), "--vdd", str(vdd), "--mode", "wake", "--pd-start", str(pd_start + 60e-9),
-                         "--pd-end", str(release - 1e-9), "--release", str(release)])
+    # Power down for 100 ns with both clocks running, then release just after a rise of clk_in,
+    # 300 ps before its fall, and in its low phase
+    pd_start = 31.2e-9
+    sleep, wakes = None, []
+    for index, phase in enumerate((100e-12, PERIOD / 2 - 300e-12, PERIOD / 2 + 500e-12)):
+        release = 131e-9 + phase
+        name = f"wake{index}"
+        run_spice(folder, name, wake_deck(vdd, code, active["tank_v"], pd_start, release, release + 120e-9, name))
+        figures = run_measure([str(folder / f"{name}.txt"), "--vdd", str(vdd), "--mode", "wake",
+                               "--pd-start", str(pd_start + 60e-9), "--pd-end", str(release - 1e-9), "--release", str(release)])
+        log(f"release at {phase * 1e12:.0f} ps after a rise of clk_in: wake {figures['wake_ns']:.2f} ns")
+        wakes.append(figures)
+        sleep = sleep or figures
+    sleep = dict(sleep)
+
+    # Fit the tank's time constant from a step of 3% of VDD above its calibrated level, at the found code
+    step = active["tank_v"] + 0.03 * vdd
+    run_spice(folder, "tau", wake_deck(vdd, code, step, None, 0.0, TAU_RECORD, "tau"))
+    record = measure.load(folder / "tau.txt")
+    tau = measure.tank_time_constant(record["time"], record["tank"], 2 * PERIOD, PERIOD)
+    if tau is None:
+        raise BenchError("the tank's time constant could not be fitted from the step deck")
+    log(f"tank time constant {tau * 1e9:.1f} ns")
+    sleep["tank_tau_ns"] = tau * 1e9
+    sleep["wake_ns"] = max(figures["wake_ns"] for figures in wakes)
+    sleep["wake_ok"] = min(figures["wake_ok"] for figures in wakes)
+    for index, figures in enumerate(wakes):
+        sleep[f"wake{index}_ns"] = figures["wake_ns"]
 
     # Report
     result = dict(active)

@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""sailclock start-up bench."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from benches.macro import macro  # noqa: E402
+from sailclock import measure  # noqa: E402
+
+RAMP = 1e-6
+RESET = 1.5e-6
+# The divider charges the tank through about 125 kOhm, so the tank is within 1% of VDD of mid-rail
+# only at 15.0 us (ss_m40C_1v62) and 16.0 us (ss_100C_1v62). vmid is pulled down with the tank and
+# follows it within 1% after 0.6 us, so the release is set from mid-rail instead.
+RELEASE = 18e-6
+RECOVER = 150
+CAL_LEAD = 200e-9
+START_DELAY = 20e-9
+START_WIDTH = 30e-9
+TAIL_CYCLES = 5
+STEP = 1e-9
+BAND = 0.10
+SETTLED = 0.01
+COLUMNS = ("vdd_mac", "tank", "vmid", "pd", "clk_mac", "cmp_clk", "done", "trim0", "trim1", "trim2", "trim3")
+
+
+def log(text):
+    print(f"startup: {text}", flush=True)
+
+
+def search_cycles(settle):
+    waits = macro.search_waits(settle)
+    return RECOVER + sum(waits) + 2 * len(waits)
+
+
+def deck(vdd, release, end):
+    text = f"sailclock start-up from power-on\n{macro.header()}"
+
+    # Macro bench supply network with its source ramped from 0 V
+    text += macro.supply("mac", "vdd_mac").replace("sup_mac 0 {vdd}\n", f"sup_mac 0 pwl(0 0 {RAMP} {{vdd}})\n", 1)
+
+    # clk_in is held low through power-down and starts at the release. A clock left running through
+    # tens of microseconds of pd would make the transient far too long, and the front gate blocks it anyway.
+    text += macro.clock("mac", "clk_mac", release)
+    text += macro.macro("vdd_mac") + macro.spine("mac", "mac_out")
+
+    # pd follows the supply up and is released at a fixed time
+    text += f"Vpd pd_src 0 pwl(0 0 {RAMP} {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\nRpd pd_src pd_in 50\n"
+    text += macro.kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_mac")
+
+    # Search logic in Icarus, bridged through kit buffers on the macro supply
+    # cal_clk starts shortly before the release to keep its edges out of the long pd phase.
+    cal_start = release - CAL_LEAD
+    text += f"Vcal cal_clk 0 pulse(0 {{vdd}} {cal_start} 100p 100p {macro.CAL_PERIOD / 2 - 100e-12} {macro.CAL_PERIOD})\n"
+    start = release + START_DELAY
+    text += f"Vrst rst_n 0 pwl(0 0 {RESET} 0 {RESET + 0.1e-9} {{vdd}})\n"
+    text += f"Vstart start 0 pwl(0 0 {start} 0 {start + 0.1e-9} {{vdd}} {start + START_WIDTH} {{vdd}} {start + START_WIDTH + 0.1e-9} 0)\n"
+    text += macro.kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
+    text += "acal_adc [cal_clk rst_n start pd_in cmp_out_log] [cal_clk_d rst_n_d start_d pd_d cmp_out_d] cal_adc\n"
+    text += "acal [cal_clk_d rst_n_d start_d pd_d cmp_out_d] [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] cal_search\n"
+    text += "acal_dac [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] [trim3_l trim2_l trim1_l trim0_l cmp_clk_l done] cal_dac\n"
+    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)\n"
+    text += '.model cal_search d_cosim simulation="ivlng" sim_args=["cal.vvp"]\n'
+    text += ".model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
+    for pin in ("trim0", "trim1", "trim2", "trim3", "cmp_clk"):
+        text += macro.kit("buf_2", f"b{pin}", {"A": f"{pin}_l", "X": pin}, "vdd_mac")
+
+    # Record
+    # No .ic, so the tank starts from 0 V. The maximum step defaults to STEP, which keeps the pd phase
+    # cheap but is too coarse once the clock runs: with code 8 at tt the tank settles about 1% of VDD
+    # above the level that the macro bench's 5 ps step gives. The bench therefore reports no trim code
+    # and no tank level after the release finer than the 10% band.
+    text += ".save v(vdd_mac) v(xmac.tank) v(xmac.vmid) v(pd) v(clk_mac) v(cmp_clk) v(done) v(trim0) v(trim1) v(trim2) v(trim3)\n"
+    text += f"""
+.tran {STEP} {end}
+.control
+run
+let vdd_mac = v(vdd_mac)
+let tank = v(xmac.tank)
+let vmid = v(xmac.vmid)
+let pd = v(pd)
+let clk_mac = v(clk_mac)
+let cmp_clk = v(cmp_clk)
+let done = v(done)
+let trim0 = v(trim0)
+let trim1 = v(trim1)
+let trim2 = v(trim2)
+let trim3 = v(trim3)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata startup.txt {" ".join(COLUMNS)}
+echo RESULT finished=1
+.endc
+.end
+"""
+    return text
+
+
+def last_outside(time, error, limit):
+    """Time after which |error| stays within limit, or None if it ends outside."""
+    outside = np.nonzero(np.abs(error) > limit)[0]
+    if not len(outside):
+        return 0.0
+    index = outside[-1]
+    if index == len(time) - 1:
+        return None
+    high = abs(error[index]) - limit
+    low = abs(error[index + 1]) - limit
+    return float(time[index] + high / (high - low) * (time[index + 1] - time[index]))
+
+
+def figures(data, vdd, release, settle):
+    measure.require(data, COLUMNS)
+    time = data["time"]
+    middle = data["vdd_mac"] / 2
+    result = {"release_ns": release * 1e9}
+
+    # Tank against mid-rail before the release
+    before = time <= release
+    result["release_error_pct"] = 100 * float(np.interp(release, time, data["tank"] - middle)) / vdd
+    settled = last_outside(time[before], (data["tank"] - middle)[before], SETTLED * vdd)
+    if settled is None:
+        raise measure.MeasureError(f"the tank is not within {100 * SETTLED:g}% of VDD of mid-rail at the release, "
+                                   f"{release * 1e9:.0f} ns")
+    result["settled_1pct_ns"] = settled * 1e9
+
+    # Start-up time
+    startup = last_outside(time, data["tank"] - middle, BAND * vdd)
+    if startup is None:
+        raise measure.MeasureError(f"the tank ends more than {100 * BAND:g}% of VDD from mid-rail")
+    result["startup_ns"] = startup * 1e9
+
+    # First strobe: how far the tank still moved over the most significant bit's wait before it
+    strobes = measure.crossings(time, data["cmp_clk"], vdd / 2, True)
+    strobes = strobes[strobes > release]
+    if not len(strobes):
+        raise measure.MeasureError("the search never strobed the comparator")
+    strobe = float(strobes[0])
+    wait = settle * macro.CAL_PERIOD
+    if strobe - wait - macro.PERIOD < release:
+        raise measure.MeasureError("the first strobe comes less than one bit's wait after the release")
+    now = measure.mean(time, data["tank"], strobe - macro.PERIOD, strobe)
+    earlier = measure.mean(time, data["tank"], strobe - wait - macro.PERIOD, strobe - wait)
+    result["first_strobe_ns"] = strobe * 1e9
+    result["first_decision_drift_pct"] = 100 * (now - earlier) / vdd
+
+    # Search result
+    done = measure.crossings(time, data["done"], vdd / 2, True)
+    done = done[done > release]
+    if not len(done):
+        raise measure.MeasureError("the search never raised done")
+    result["done_ns"] = float(done[0]) * 1e9
+    result["strobes"] = len(strobes)
+    return result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    settle = int(os.environ.get("SAILCLOCK_SETTLE", str(macro.SETTLE)))
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
+    macro.compile_search(folder, settle)
+
+    # Power on, release pd, run the search to its end
+    end = RELEASE + START_DELAY + (search_cycles(settle) + TAIL_CYCLES) * macro.CAL_PERIOD
+    log(f"release at {RELEASE * 1e9:.0f} ns, record to {end * 1e9:.0f} ns")
+    macro.run_spice(folder, "startup", deck(vdd, RELEASE, end))
+    result = figures(measure.load(folder / "startup.txt"), vdd, RELEASE, settle)
+    log(f"tank within {100 * BAND:g}% of VDD of mid-rail from {result['startup_ns']:.0f} ns, "
+        f"search done at {result['done_ns']:.0f} ns")
+
+    # Report
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (macro.BenchError, measure.MeasureError, KeyError, OSError) as error:
+        print(f"startup bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -78,6 +78,8 @@ contain; only a run that ends in `SIGNOFF PASS` is signed off.
 | `make wake` | the pulse generator and core through power-down and wake-up, with the release swept over a period |
 | `make reference` | sweeps the reference's P/N ratio and taper for least energy at the macro's worse-edge slew at typical, rewrites `cells/reference.spice` and records the sweep in `doc/reference_sweep.rst` |
 | `make sweep` | the feasibility sweep of the last stage and transmission gate |
+| `make crossings` | the block benches at the four range crossings, outside CI (`signoff/crossings.toml`, recorded in `doc/crossings.rst`) |
+| `make energy` | the pulse generator's energy a cycle by sub-block at typical (`benches/sweep/pulsegen_energy.py`) |
 | `make check` | the tests (`pytest`), then `signoff run signoff/sailclock.toml`; this is the test command that CI runs |
 | `make cal`, `make layout` | not built yet; each stops with a message that names what is missing |
 
@@ -92,7 +94,7 @@ each, in parallel). The planted fault now runs on the pulse generator bench.
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `core.spice` and `sailclock.spice` are the levels above |
 | `rtl/` | `sailclock_cal.sv`, the trim search |
-| `benches/` | the macro bench (`macro/`), block benches (`blocks/`), the reference sizer and the feasibility sweep |
+| `benches/` | the macro and start-up benches (`macro/`), block benches (`blocks/`), the reference sizer, and the sweeps (`sweep/`) |
 | `sailclock/` | `measure.py`, the bench's measurement module |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests and planted faults (`faults/`) |
