@@ -101,55 +101,103 @@ window, which stands open in ``signoff/pending``.
 Results
 -------
 
-From ``signoff run signoff/sailclock.toml`` in a clean run of ``.ci/run`` (macro
-bench, schematic):
+From ``signoff run signoff/sailclock.toml`` in a clean run of ``.ci/run``
+(macro bench, schematic):
 
 +--------------------------------+-------------+-------------+-------------+-------------+
 | Figure                         | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +================================+=============+=============+=============+=============+
-| Energy a cycle, macro          | 6.63 pJ     | 5.16 pJ     | 5.39 pJ     | 8.23 pJ     |
+| Energy a cycle, macro          | 6.71 pJ     | 5.21 pJ     | 5.41 pJ     | 8.30 pJ     |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| of which pulse generator       | 0.69 pJ     | 0.52 pJ     | 0.56 pJ     | 0.89 pJ     |
+| of which pulse generator       | 0.70 pJ     | 0.53 pJ     | 0.57 pJ     | 0.91 pJ     |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| of which pre-drivers           | 2.00 pJ     | 1.52 pJ     | 1.61 pJ     | 2.59 pJ     |
+| of which pre-drivers           | 1.99 pJ     | 1.50 pJ     | 1.60 pJ     | 2.58 pJ     |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| of which core                  | 3.91 pJ     | 3.09 pJ     | 3.19 pJ     | 4.69 pJ     |
+| of which core                  | 3.99 pJ     | 3.14 pJ     | 3.21 pJ     | 4.76 pJ     |
 +--------------------------------+-------------+-------------+-------------+-------------+
 | of which sense blocks          | 0.01 pJ     | 0.01 pJ     | 0.01 pJ     | 0.02 pJ     |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Slew rise / fall               | 147 / 138 ps| 194 / 174 ps| 181 / 180 ps| 129 / 136 ps|
+| Energy a cycle, reference      | 5.24 pJ     | 4.18 pJ     | 4.26 pJ     | 6.61 pJ     |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Duty at the far end            | 50.7%       | 51.9%       | 48.7%       | 50.1%       |
+| Slew rise / fall               | 144 / 135 ps| 192 / 167 ps| 176 / 180 ps| 125 / 135 ps|
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Trim code found                | 6           | 12          | 5           | 4           |
+| Duty at the far end            | 50.9%       | 52.2%       | 49.7%       | 50.3%       |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Tank from mid-rail             | +0.2%       | +0.4%       | -0.6%       | -0.9%       |
+| Trim code found                | 7           | 12          | 7           | 8           |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Charge pushed back a cycle     | 50 fC       | 27 fC       | 37 fC       | 30 fC       |
+| Tank from mid-rail             | -2.0%       | -1.2%       | +0.6%       | -1.5%       |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Overshoot at the far end       | 67 mV       | 48 mV       | 59 mV       | 73 mV       |
+| Charge pushed back a cycle     | 55 fC       | 38 fC       | 27 fC       | 21 fC       |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Power-down current             | 4.4 uA      | 3.7 uA      | 3.6 uA      | 7.0 uA      |
+| Overshoot at the far end       | 66 mV       | 44 mV       | 54 mV       | 82 mV       |
 +--------------------------------+-------------+-------------+-------------+-------------+
-| Wake-up                        | 6.2 ns      | 6.6 ns      | 6.6 ns      | 4.0 ns      |
+| Wake-up, three release phases  | 4.8, 6.2,   | 5.1, 6.5,   | 5.1, 6.5,   | 4.6, 4.0,   |
+|                                | 5.4 ns      | 5.7 ns      | 5.7 ns      | 5.2 ns      |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Tank time constant             | 52 ns       | 53 ns       | 65 ns       | 51 ns       |
 +--------------------------------+-------------+-------------+-------------+-------------+
 
-The power-down current is measured with clk_in and cal_clk running, the found
-code held in four kit flip-flops, and the search's clock gate on the macro
-supply. The wake-up is released 300 ps before a falling edge of clk_in.
+The wake-up deck starts from the calibrated tank and the found code, holds pd
+for 100 ns with clk_in and cal_clk running, and releases it 100 ps after a rise
+of clk_in, 300 ps before its fall, and 500 ps into its low phase. Wake-up ends
+at the first output edge from which 20 cycles meet the slew limit with the tank
+within 10% of VDD of mid-rail. The time constant is fitted on a step of 3% of
+VDD above the calibrated level at the found code. A step from mid-rail at the
+same code, run by hand on the same deck, gave 67 ns at tt, 75 ns at
+ss_m40C_1v62 and 91 ns at ss_100C_1v62, and the search's waits are set from the
+slower figure.
+
+Power-down budget
+-----------------
+
+The wake-up deck measures each block group's supply pin over 40 ns of
+power-down:
+
++--------------------------------+-------------+-------------+-------------+-------------+
+| Group                          | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
++================================+=============+=============+=============+=============+
+| Sense blocks (divider)         | 3.72 uA     | 3.08 uA     | 2.79 uA     | 4.48 uA     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Core (last stage, switch)      | 0.00 uA     | 0.00 uA     | 0.01 uA     | 1.54 uA     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Pre-drivers                    | 0.00 uA     | 0.00 uA     | 0.00 uA     | 0.02 uA     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Pulse generator                | 0.10 uA     | 0.08 uA     | 0.09 uA     | 0.17 uA     |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Bench logic (retained code,    | 0.41 uA     | 0.36 uA     | 0.37 uA     | 0.51 uA     |
+| search clock gate, buffers)    |             |             |             |             |
++--------------------------------+-------------+-------------+-------------+-------------+
+| Total                          | 4.23 uA     | 3.53 uA     | 3.27 uA     | 6.71 uA     |
++--------------------------------+-------------+-------------+-------------+-------------+
+
+The pull-up's length of 0.16 um holds the core's leakage to 1.5 uA at
+ff_100C_1v98, where the limit of 10 uA applies.
+
+Start-up
+--------
+
+From power-on, hold pd high for 18 us. The start-up bench ramps the supply from
+0 V in 1 us with pd held, and the precharge brings the tank to mid-rail through
+the divider. The tank is within 10% of VDD of mid-rail after 5.4 us at tt,
+6.4 us at ss_m40C_1v62, 6.8 us at ss_100C_1v62 and 4.5 us at ff_100C_1v98, and
+within 1% after at most 16.0 us. After the release the search waits RECOVER
+cycles before its first strobe, and the tank moves by less than 0.02% of VDD
+over the first bit's wait (``signoff run``, startup bench, schematic). clk_in
+is held low in that bench until the release.
 
 .. image:: edges_tt.png
 
-Two periods at typical after calibration (``signoff sim signoff/sailclock.toml
-macro --corner tt_27C_1v80``, code 4, schematic, an earlier run with the
-pull-up at 146 um and the measurement 70 ns after the search): the spine's far end of the macro and of the reference, and
-the tank, which falls on each rising edge and rises on each falling edge. The
-far end's rise of about 65 mV above VDD before each falling edge is the
-overshoot line of the results table.
+Two periods at typical after calibration (``signoff run``, clean run of
+``.ci/run``, macro bench, tt_27C_1v80, code 7, schematic): the spine's far end
+of the macro and of the reference, and the tank, which falls on each rising
+edge and rises on each falling edge. The far end's rise above VDD before each
+falling edge is the overshoot line of the results table.
 
 .. image:: tank_tt.png
 
-The tank during the last search steps and the measured window (same run).
+The tank during the last two bits of the search and up to the measured window
+(same run). The least significant bit is decided 130 ns after the one before,
+and the measurement starts 280 ns after done.
 The plots are written by ``doc/plots.py`` from the run folder of the macro
 bench.
 
@@ -158,12 +206,16 @@ Where the energy goes
 
 Each block group has its own supply pin, and the macro bench integrates each
 pin's current times the supply over the 20 measured cycles. At typical the
-core (last stage, switch junctions and the load) spends 3.91 pJ a cycle, close
+core (last stage, switch junctions and the load) spends 3.99 pJ a cycle, close
 to the 3.77 pJ that the bound gives for the load and the last stage. The gates
-and their drivers spend 2.00 pJ against the bound's 1.28 pJ, and the pulse
-generator 0.69 pJ against nothing in the bound. The reference of least energy
-at the macro's 147 ps worse edge (P/N 3.8, taper 5, ``make reference``) spends
-5.24 pJ, so the macro's saving at typical is about -26.5%. With ideal timing the bound at this slew
+and their drivers spend 1.99 pJ against the bound's 1.28 pJ, and the pulse
+generator 0.70 pJ against nothing in the bound. Of the pulse generator's
+energy, the delay line takes 0.25 pJ, the commands (with the gate drivers'
+inputs they charge) 0.24 pJ, the trim chain 0.09 pJ and the front gate and
+clock gate 0.12 pJ (``make energy``, tt_27C_1v80, code 8, schematic). The
+reference of least energy at the macro's 147 ps worse edge (P/N 3.8, taper 5,
+``make reference``) spends 5.24 pJ, so the macro's saving at typical is
+-28.1%. With ideal timing the bound at this slew
 is about +4% (note: Ideal-timing bound of the saving).
 
 Known limits of this cut

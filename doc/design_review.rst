@@ -83,10 +83,11 @@ stands in ``signoff/pending`` with its figure.
      - The search ended on a dead code and decided on an unsettled tank
      - Every code gives a falling window at tt, ss_100C_1v62 and ff_100C_1v98,
        and the trim delay falls with the code at four corners. The tank's
-       time constant is fitted on a step at the found code (67 to 91 ns, the
-       slowest at ss_100C_1v62). The search waits 32, 26, 20 and 13 cycles of
-       cal_clk for its four bits (3.5, 2.9, 2.2 and 1.4 time constants at the
-       slowest corner), and the bench measures 280 ns after done
+       time constant is fitted on a step at the found code: 51 to 65 ns above
+       the calibrated level in the macro bench, 67 to 91 ns from mid-rail by
+       hand. The search waits 32, 26, 20 and 13 cycles of cal_clk for its four
+       bits (3.5, 2.9, 2.2 and 1.4 times the slower 91 ns), and the bench
+       measures 280 ns after done
      - Rows tank_transistor and pulsegen_window (codes 0, 7, 8, 15);
        tank_tau_ns printed by the macro bench
      - yes
@@ -100,12 +101,13 @@ stands in ``signoff/pending`` with its figure.
      - yes
    * - R14
      - Wake figures came from a 60 ns record started from a forced tank
-     - The record after release is 120 ns, and wake needs 20 good cycles, so a
-       pass found only at the end of the record fails. Starting from the
-       calibrated steady state and releasing at three phases are not built
+     - The wake deck starts from the calibrated tank with the found code,
+       holds pd for 100 ns and releases it at three phases of clk_in. Wake
+       needs 20 good cycles in a 120 ns record, so a pass found only at the
+       end of the record fails
      - Wake row at four corners; measure.py test of a pass only at the
        record's end
-     - partly
+     - yes
    * - R15
      - Start-up from 0 V was never shown
      - A start-up bench (benches/macro/startup.py) ramps the supply from 0 V

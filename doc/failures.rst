@@ -188,11 +188,12 @@ The macro bench measured 70 ns after the search ended, and the tank still
 drifted by 0.27% of VDD over the 20 measured cycles at tt, so function_ok read
 0. A first fit of the tank's time constant on the 120 ns after a wake-up gave
 36 to 47 ns, but it took the last five periods as the balance, which the tank
-had not reached. Fitting each period's change against the level, on a 3% step
-held for 400 ns at the found code, gives 67 ns at tt, 75 ns at ss_m40C_1v62 and
-91 ns at ss_100C_1v62. The search now waits 3.5 time constants of the slowest
-corner for its first bit, scaled down for the others, and the bench measures
-280 ns after done.
+had not reached. Fitting each period's change against the level, on a step of
+3% of VDD held for 400 ns at the found code, gives 67 ns at tt, 75 ns at
+ss_m40C_1v62 and 91 ns at ss_100C_1v62 for a step up from mid-rail (by hand),
+and 51 to 65 ns for a step up from the calibrated level (macro bench). The
+search now waits 3.5 times the slower figure for its first bit, scaled down for
+the others, and the bench measures 280 ns after done.
 
 Precharge too weak at ss, -40 C
 -------------------------------
@@ -212,3 +213,14 @@ step was 1 ns against a decision of 0.45 to 1.75 ns, and the trip read
 -0.11 mV, and the comparator bench, which steps at 10 ps, decides correctly at
 5 mV either side (runs recorded in the page on the range crossings). The bench
 now steps at 50 ps.
+
+Far end above VDD while the output floats
+-----------------------------------------
+
+When the pull-up turns off before a falling edge, its gate rises while the
+output floats, and the gate-drain capacitance lifts the spine. With the 300 um
+pull-up of the first cut the far end went 0.12 V above VDD. At 156 um it rises
+66 mV at tt_27C_1v80 and 82 mV at ff_100C_1v98 (macro bench, overshoot_mv,
+schematic). The earlier turn-off at tap 2 leaves the output floating longer
+but does not raise the peak, which is set by the gate's swing. This is not
+fixed.

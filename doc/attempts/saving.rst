@@ -90,3 +90,36 @@ The gap is the timing logic and the gate drivers: the bound spends 1.28 pJ on
 every gate and its drivers and nothing on the pulse generator, against 2.66 pJ
 here. The pulse generator's 0.70 pJ is more than twice its 0.3 pJ budget, and
 its synchroniser and front gate are clocked every cycle.
+
+Attempt 5
+---------
+
+The falling gap set by turning both halves of the last stage off at tap 2, the
+falling switch at 22 um, larger trim steps, the search's waits scaled to the
+tank's time constant, and the pull-up at 156 um. Command ``signoff run
+signoff/sailclock.toml`` (clean run of ``.ci/run``), macro bench, schematic,
+against the reference re-sized by ``make reference`` to the macro's 147 ps.
+
+| Macro at tt_27C_1v80 | 6.71 pJ a cycle: pulse generator 0.70, pre-drivers 1.99, core 3.99, sense 0.01 |
+| Reference (P/N 3.8, taper 5) | 5.24 pJ |
+| Saving | -28.1% at tt, -24.7% at ss_m40C_1v62, -27.0% at ss_100C_1v62, -25.6% at ff_100C_1v98 |
+
+The wider pull-up for the rising slew at ss_m40C_1v62 and the earlier
+turn-off cost about 0.06 pJ at tt against attempt 4. The bound at this slew
+is about +4%, so the row stays out of reach.
+
+Attempt 6
+---------
+
+The pull-up's gate driver at a fan-out of 4.5 instead of 3.5 (NAND 1.5 um,
+first inverter 3.2/6.4 um, second 14.4/28.8 um), to cut the pre-driver's
+energy. Command ``signoff sim signoff/sailclock.toml pulsegen --corner
+NAME --at code=4,8,12`` and ``python3 benches/sweep/pulsegen_energy.py``,
+schematic. The macro bench was not run on this variant.
+
+| Pulse generator at tt_27C_1v80, code 8 | 0.655 pJ against 0.702 pJ |
+| Rising slew at ss_m40C_1v62 | 207 ps against 191 ps, over the 200 ps limit |
+| Tank charge a cycle at mid-rail | negative at codes 4 to 12 at every corner, so the balance at ss_m40C_1v62 moves beyond code 15 |
+
+The slower pull-up turn-on lengthens the rising lead, which both slows the
+rising edge and takes more charge from the tank. The variant was not kept.

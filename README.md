@@ -29,40 +29,40 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
 ## Results
 
 Every figure below comes from `signoff run signoff/sailclock.toml` in a clean
-run of `.ci/run` (macro bench, `benches/macro/macro.py`, on the schematic
-netlists with estimated wire loads), except where a row names another run. No
-layout is drawn yet. Rows marked open stand in `signoff/pending`.
+run of `.ci/run`: the macro bench (`benches/macro/macro.py`) and the start-up
+bench (`benches/macro/startup.py`) on the schematic netlists with estimated
+wire loads. No layout is drawn yet. Rows marked open stand in
+`signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 | Status |
 |---|---|---|---|---|---|---|
 | Function (function_ok) | 1 | 1 | 1 | 1 | 1 | met |
-| Trim code found | 2 to 13 | 6 | 12 | 5 | 4 | |
-| Tank from mid-rail after calibration (tank_transistor) | within 4% of VDD | +0.2% | +0.4% | -0.6% | -0.9% | met |
-| Saving against the reference | at least 8% | -28.6% | -25.6% | -28.8% | -27.1% | open, out of reach by analysis |
-| Slew, 10 to 90%, rise / fall | at most 200 ps | 147 / 138 ps | 194 / 174 ps | 181 / 180 ps | 129 / 136 ps | met |
-| Duty cycle | 47 to 53% | 50.7% | 51.9% | 48.7% | 50.1% | met |
-| Wake-up | at most 40 ns | 6.2 ns | 6.6 ns | 6.6 ns | 4.0 ns | met |
-| Power-down current | at most 10 uA at ff | 4.4 uA | 3.7 uA | 3.6 uA | 7.0 uA | met |
-| Active power | at most 4.5 mW at tt | 3.31 mW | | | | met |
-| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.69, 2.00, 3.91, 0.01 | 0.52, 1.52, 3.09, 0.01 | 0.56, 1.61, 3.19, 0.01 | 0.89, 2.59, 4.69, 0.02 | |
-| Charge pushed back into the tank a cycle (backflow_fc) | | 50 fC | 27 fC | 37 fC | 30 fC | |
-| Overshoot at the far end | | 67 mV | 48 mV | 59 mV | 73 mV | |
-| Tank time constant, wake deck (tank_tau_ns) | | 36 ns | not fitted | 6.6 ns (fit on a small step) | 39 ns | |
+| Trim code found | 2 to 13 | 7 | 12 | 7 | 8 | |
+| Tank from mid-rail after calibration (tank_transistor) | within 4% of VDD | -2.0% | -1.2% | +0.6% | -1.5% | met |
+| Saving against the reference | at least 8% | -28.1% | -24.7% | -27.0% | -25.6% | open, out of reach by analysis |
+| Slew, 10 to 90%, rise / fall | at most 200 ps | 144 / 135 ps | 192 / 167 ps | 176 / 180 ps | 125 / 135 ps | met |
+| Duty cycle | 47 to 53% | 50.9% | 52.2% | 49.7% | 50.3% | met |
+| Wake-up, worst of three release phases | at most 40 ns | 6.2 ns | 6.5 ns | 6.5 ns | 5.2 ns | met |
+| Power-down current | at most 10 uA at ff | 4.2 uA | 3.5 uA | 3.3 uA | 6.7 uA | met |
+| Active power | at most 4.5 mW at tt | 3.36 mW | | | | met |
+| Reference slew against the macro's | within 3% at tt | 2.2% | | | | met |
+| Start-up, power-on to the tank within 10% of mid-rail | at most 20 us (project row) | 5.4 us | 6.4 us | 6.8 us | 4.5 us | met |
+| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.70, 1.99, 3.99, 0.01 | 0.53, 1.50, 3.14, 0.01 | 0.57, 1.60, 3.21, 0.01 | 0.91, 2.58, 4.76, 0.02 | |
+| Charge pushed back into the tank a cycle (backflow_fc) | | 55 fC | 38 fC | 27 fC | 21 fC | |
+| Overshoot at the far end | | 66 mV | 44 mV | 54 mV | 82 mV | |
+| Tank time constant, 3% step above the calibrated level | | 52 ns | 53 ns | 65 ns | 51 ns | |
 
-The saving rows compare with the reference that was committed when CI ran
-(P/N 3.8, taper 5, 5.15 pJ at tt, sized to a 154 ps worse edge). The macro's
-worse edge is now 147 ps, so that run's slew_match row read 4.9% and failed.
-`make reference` has since re-sized the reference to 147.2 ps (5.24 pJ at tt,
-`doc/reference_sweep.rst`), which puts the saving at typical near -26.5% by the
-two runs' energies. With ideal timing the bound at this slew is about +4%
-(note: Ideal-timing bound of the saving). The gap is the pulse generator and
-the gate drivers: 2.69 pJ a cycle against the bound's 1.28 pJ. The attempts are
-in `doc/attempts/saving.rst`.
+At tt the macro spends 6.71 pJ a cycle against the reference's 5.24 pJ at the
+same worse-edge slew (P/N 3.8, taper 5, `make reference`), a saving of -28.1%.
+With ideal timing the bound at this slew is about +4% (note: Ideal-timing
+bound of the saving). The gap is the pulse generator and the gate drivers:
+2.69 pJ a cycle against the bound's 1.28 pJ. The attempts are in
+`doc/attempts/saving.rst`.
 
 The pulse generator's block rows (both windows, gap, overlap, switch gate swing
 and the hand-over, at codes 0, 7, 8 and 15) run at four corners. Code 0 gives no
-falling window at ss_m40C_1v62, and at code 15 the falling window opens before
-the pull-up is off at tt and ff; both are open.
+falling window at ss_m40C_1v62, where the search ends at code 12, and that row
+is open.
 
 ## Using it
 
@@ -84,9 +84,12 @@ contain; only a run that ends in `SIGNOFF PASS` is signed off.
 | `make cal`, `make layout` | not built yet; each stops with a message that names what is missing |
 
 CI (`.ci/run`) installs its Python packages, prints `signoff/pending`, runs
-`make check` and prints the CPU time of all it ran. A clean run took 7 minutes
-on 8 cores, most of it in the four corners of the macro bench (about 7 minutes
-each, in parallel). The planted fault now runs on the pulse generator bench.
+`make check` and prints the CPU time of all it ran. A clean run took 16 minutes
+on 8 cores and 114 CPU-minutes in all. Most of it is the macro bench, about 15
+minutes a corner in parallel (the search, the measured cycles, three wake-up
+decks and a step deck for the tank's time constant), and the start-up bench,
+about 7 minutes a corner. The planted fault runs on the pulse generator
+bench.
 
 ## Layout of the repository
 
