@@ -224,3 +224,27 @@ pull-up of the first cut the far end went 0.12 V above VDD. At 156 um it rises
 schematic). The earlier turn-off at tap 2 leaves the output floating longer
 but does not raise the peak, which is set by the gate's swing. This is not
 fixed.
+
+Planted fault not caught by the tank-share row
+----------------------------------------------
+
+The first row aimed at the joined-gate fault took the smaller of the rising
+hand-over and the falling share. With the pull-down's gate on up_n the rising
+hand-over still read 5.5% and the row passed, so the fault was not caught
+(clean CI run). The row now asks that at least half of the swing is left to
+the last stage on both edges (hand_over, remaining_pct); the fault reads 16%
+and normal runs 87 to 93%.
+
+Rising slew over the limit at ss, -40 C
+---------------------------------------
+
+With the pull-up at 146 um the rising slew was 201.6 ps at ss_m40C_1v62 (macro
+bench, schematic), and wake-up found no good edge there. The pull-up is now
+156 um, and the slew is 192 ps.
+
+Reference slew mismatch after the pull-up was widened
+-----------------------------------------------------
+
+The reference had been sized to the macro's 154 ps, and the wider pull-up made
+the macro's worse edge 147 ps, so slew_match read 4.9% in CI. ``make
+reference`` was rerun and the row reads 2.2%.

@@ -21,7 +21,6 @@ TANK_ERROR_LIMIT_PCT = 10.0
 TANK_DRIFT_LIMIT_PCT = 0.2
 TANK_WINDOW = 0.1
 GROUPS = ("pulsegen", "predriver", "core", "sense")
-TAU_FLOOR = 3e-3
 
 
 class MeasureError(Exception):

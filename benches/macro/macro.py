@@ -11,13 +11,14 @@ sys.path.insert(0, str(ROOT))
 from sailclock import measure  # noqa: E402
 
 PERIOD = 2e-9
-GROUPS = ("pulsegen", "predriver", "core", "sense")
+GROUPS = measure.GROUPS
 PROBE_SLOPE = 0.8e9
 TAU_RECORD = 400e-9
 CAL_PERIOD = 10e-9
 MEASURED_CYCLES = 20
 SETTLING = 280e-9
 SETTLE = 32
+RECOVER = 150
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -95,6 +96,26 @@ def run_spice(folder, name, deck):
     return found
 
 
+def search(node):
+    """The trim search in Icarus, bridged to the macro through kit buffers on node."""
+    text = kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, node)
+    text += "acal_adc [cal_clk rst_n start pd_in cmp_out_log] [cal_clk_d rst_n_d start_d pd_d cmp_out_d] cal_adc\n"
+    text += "acal [cal_clk_d rst_n_d start_d pd_d cmp_out_d] [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] cal_search\n"
+    text += "acal_dac [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] [trim3_l trim2_l trim1_l trim0_l cmp_clk_l done] cal_dac\n"
+    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)\n"
+    text += '.model cal_search d_cosim simulation="ivlng" sim_args=["cal.vvp"]\n'
+    text += ".model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
+    for pin in ("trim0", "trim1", "trim2", "trim3", "cmp_clk"):
+        text += kit("buf_2", f"b{pin}", {"A": f"{pin}_l", "X": pin}, node)
+    return text
+
+
+def record(name, columns):
+    """Control lines that write each column, an ngspice expression, to NAME.txt."""
+    lets = "".join(f"let {column} = {expression}\n" for column, expression in columns.items())
+    return lets + f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata {name}.txt {' '.join(columns)}\n"
+
+
 def search_waits(settle):
     """cal_clk cycles the search waits before each bit's strobe, most significant first."""
     return [settle] + [(share * settle + 4) // 5 for share in (4, 3, 2)]
@@ -102,12 +123,25 @@ def search_waits(settle):
 
 def compile_search(folder, settle):
     pdk = os.environ["PDK_ROOT"]
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "cal_cosim", f"-Pcal_cosim.SETTLE={settle}",
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "cal_cosim", f"-Pcal_cosim.SETTLE={settle}", f"-Pcal_cosim.RECOVER={RECOVER}",
                "-o", str(folder / "cal.vvp"), str(ROOT / "benches/macro/cal_cosim.sv"), str(ROOT / "rtl/sailclock_cal.sv"),
                f"{pdk}/{KIT_VERILOG}/primitives.v", f"{pdk}/{KIT_VERILOG}/sky130_fd_sc_hd.v"]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError("iverilog failed: " + done.stderr[-500:])
+
+
+CALIBRATE_COLUMNS = {
+    "clk_mac": "v(clk_mac)", "clk_ref": "v(clk_ref)", "out_mac": "v(mac_far)", "out_ref": "v(ref_far)",
+    "vsup_mac": "v(sup_mac)", "isup_mac": "-i(vsup_mac)", "vsup_ref": "v(sup_ref)", "isup_ref": "-i(vsup_ref)",
+    "vclk_mac": "v(clk_mac_src)", "iclk_mac": "-i(vclk_mac)", "vclk_ref": "v(clk_ref_src)", "iclk_ref": "-i(vclk_ref)",
+    "vdd_mac": "v(vdd_mac)", "tank": "v(xmac.tank)", "vmid": "v(xmac.vmid)", "out_near": "v(mac_out)",
+    **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
+}
+WAKE_COLUMNS = {
+    "clk_mac": "v(clk_mac)", "out_mac": "v(mac_far)", "isup_mac": "-i(vsup_mac)", "vdd_mac": "v(vdd_mac)",
+    "tank": "v(xmac.tank)", **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
+}
 
 
 def calibrate_deck(vdd, end, save_from):
@@ -124,15 +158,7 @@ def calibrate_deck(vdd, end, save_from):
     text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
     text += "Vrst rst_n 0 pwl(0 0 12n 0 12.1n {vdd})\nVstart start 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0)\n"
     text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n" + kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_log")
-    text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_log")
-    text += "acal_adc [cal_clk rst_n start pd_in cmp_out_log] [cal_clk_d rst_n_d start_d pd_d cmp_out_d] cal_adc\n"
-    text += "acal [cal_clk_d rst_n_d start_d pd_d cmp_out_d] [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] cal_search\n"
-    text += "acal_dac [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] [trim3_l trim2_l trim1_l trim0_l cmp_clk_l done] cal_dac\n"
-    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)\n"
-    text += '.model cal_search d_cosim simulation="ivlng" sim_args=["cal.vvp"]\n'
-    text += ".model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
-    for pin in ("trim0", "trim1", "trim2", "trim3", "cmp_clk"):
-        text += kit("buf_2", f"b{pin}", {"A": f"{pin}_l", "X": pin}, "vdd_log")
+    text += search("vdd_log")
 
     # Start with the tank and its sense at mid-rail
     text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
@@ -153,31 +179,7 @@ echo RESULT t_done=$&t_done
 echo RESULT code0=$&code0 code1=$&code1 code2=$&code2 code3=$&code3
 meas tran probe_current find i(vprobe) at={end - 1.5e-9}
 echo RESULT probe_current=$&probe_current
-let isup_mac = -i(vsup_mac)
-let isup_ref = -i(vsup_ref)
-let iclk_mac = -i(vclk_mac)
-let iclk_ref = -i(vclk_ref)
-let vsup_mac = v(sup_mac)
-let vsup_ref = v(sup_ref)
-let vclk_mac = v(clk_mac_src)
-let vclk_ref = v(clk_ref_src)
-let clk_mac = v(clk_mac)
-let clk_ref = v(clk_ref)
-let out_mac = v(mac_far)
-let out_ref = v(ref_far)
-let vdd_mac = v(vdd_mac)
-let tank = v(xmac.tank)
-let vmid = v(xmac.vmid)
-let out_near = v(mac_out)
-let i_pulsegen = i(vgroup_pulsegen)
-let i_predriver = i(vgroup_predriver)
-let i_core = i(vgroup_core)
-let i_sense = i(vgroup_sense)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata calibrate.txt clk_mac clk_ref out_mac out_ref vsup_mac isup_mac vsup_ref isup_ref vclk_mac iclk_mac vclk_ref iclk_ref vdd_mac tank vmid out_near i_pulsegen i_predriver i_core i_sense
-.endc
+{record('calibrate', CALIBRATE_COLUMNS)}.endc
 .end
 """
     return text
@@ -214,20 +216,7 @@ def wake_deck(vdd, code, tank, pd_start, release, end, name):
 .tran 5p {end}
 .control
 run
-let clk_mac = v(clk_mac)
-let out_mac = v(mac_far)
-let isup_mac = -i(vsup_mac)
-let vdd_mac = v(vdd_mac)
-let tank = v(xmac.tank)
-let i_pulsegen = i(vgroup_pulsegen)
-let i_predriver = i(vgroup_predriver)
-let i_core = i(vgroup_core)
-let i_sense = i(vgroup_sense)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {name}.txt clk_mac out_mac isup_mac vdd_mac tank i_pulsegen i_predriver i_core i_sense
-echo RESULT finished=1
+{record(name, WAKE_COLUMNS)}echo RESULT finished=1
 .endc
 .end
 """
@@ -270,7 +259,7 @@ def main():
     # Power down for 100 ns with both clocks running, then release just after a rise of clk_in,
     # 300 ps before its fall, and in its low phase
     pd_start = 31.2e-9
-    sleep, wakes = None, []
+    wakes = []
     for index, phase in enumerate((100e-12, PERIOD / 2 - 300e-12, PERIOD / 2 + 500e-12)):
         release = 131e-9 + phase
         name = f"wake{index}"
@@ -279,8 +268,7 @@ def main():
                                "--pd-start", str(pd_start + 60e-9), "--pd-end", str(release - 1e-9), "--release", str(release)])
         log(f"release at {phase * 1e12:.0f} ps after a rise of clk_in: wake {figures['wake_ns']:.2f} ns")
         wakes.append(figures)
-        sleep = sleep or figures
-    sleep = dict(sleep)
+    sleep = dict(wakes[0])
 
     # Fit the tank's time constant from a step of 3% of VDD above its calibrated level, at the found code
     step = active["tank_v"] + 0.03 * vdd

@@ -17,7 +17,6 @@ RESET = 1.5e-6
 # only at 15.0 us (ss_m40C_1v62) and 16.0 us (ss_100C_1v62). vmid is pulled down with the tank and
 # follows it within 1% after 0.6 us, so the release is set from mid-rail instead.
 RELEASE = 18e-6
-RECOVER = 150
 CAL_LEAD = 200e-9
 START_DELAY = 20e-9
 START_WIDTH = 30e-9
@@ -25,7 +24,8 @@ TAIL_CYCLES = 5
 STEP = 1e-9
 BAND = 0.10
 SETTLED = 0.01
-COLUMNS = ("vdd_mac", "tank", "vmid", "pd", "clk_mac", "cmp_clk", "done", "trim0", "trim1", "trim2", "trim3")
+COLUMNS = {name: f"v({name})" for name in ("vdd_mac", "pd", "clk_mac", "cmp_clk", "done", "trim0", "trim1", "trim2", "trim3")}
+COLUMNS.update(tank="v(xmac.tank)", vmid="v(xmac.vmid)")
 
 
 def log(text):
@@ -34,7 +34,7 @@ def log(text):
 
 def search_cycles(settle):
     waits = macro.search_waits(settle)
-    return RECOVER + sum(waits) + 2 * len(waits)
+    return macro.RECOVER + sum(waits) + 2 * len(waits)
 
 
 def deck(vdd, release, end):
@@ -59,42 +59,19 @@ def deck(vdd, release, end):
     start = release + START_DELAY
     text += f"Vrst rst_n 0 pwl(0 0 {RESET} 0 {RESET + 0.1e-9} {{vdd}})\n"
     text += f"Vstart start 0 pwl(0 0 {start} 0 {start + 0.1e-9} {{vdd}} {start + START_WIDTH} {{vdd}} {start + START_WIDTH + 0.1e-9} 0)\n"
-    text += macro.kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
-    text += "acal_adc [cal_clk rst_n start pd_in cmp_out_log] [cal_clk_d rst_n_d start_d pd_d cmp_out_d] cal_adc\n"
-    text += "acal [cal_clk_d rst_n_d start_d pd_d cmp_out_d] [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] cal_search\n"
-    text += "acal_dac [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] [trim3_l trim2_l trim1_l trim0_l cmp_clk_l done] cal_dac\n"
-    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)\n"
-    text += '.model cal_search d_cosim simulation="ivlng" sim_args=["cal.vvp"]\n'
-    text += ".model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
-    for pin in ("trim0", "trim1", "trim2", "trim3", "cmp_clk"):
-        text += macro.kit("buf_2", f"b{pin}", {"A": f"{pin}_l", "X": pin}, "vdd_mac")
+    text += macro.search("vdd_mac")
 
     # Record
     # No .ic, so the tank starts from 0 V. The maximum step defaults to STEP, which keeps the pd phase
     # cheap but is too coarse once the clock runs: with code 8 at tt the tank settles about 1% of VDD
     # above the level that the macro bench's 5 ps step gives. The bench therefore reports no trim code
     # and no tank level after the release finer than the 10% band.
-    text += ".save v(vdd_mac) v(xmac.tank) v(xmac.vmid) v(pd) v(clk_mac) v(cmp_clk) v(done) v(trim0) v(trim1) v(trim2) v(trim3)\n"
+    text += ".save " + " ".join(COLUMNS.values()) + "\n"
     text += f"""
 .tran {STEP} {end}
 .control
 run
-let vdd_mac = v(vdd_mac)
-let tank = v(xmac.tank)
-let vmid = v(xmac.vmid)
-let pd = v(pd)
-let clk_mac = v(clk_mac)
-let cmp_clk = v(cmp_clk)
-let done = v(done)
-let trim0 = v(trim0)
-let trim1 = v(trim1)
-let trim2 = v(trim2)
-let trim3 = v(trim3)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata startup.txt {" ".join(COLUMNS)}
-echo RESULT finished=1
+{macro.record('startup', COLUMNS)}echo RESULT finished=1
 .endc
 .end
 """

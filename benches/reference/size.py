@@ -81,17 +81,12 @@ def models():
 
 
 def control(saves, columns):
-    lets = "".join(f"let {name} = {expression}\n" for name, expression in columns.items())
     return f"""
 .save {" ".join(saves)}
 .tran 5p {CLOCK_START + CYCLES * macro.PERIOD}
 .control
 run
-{lets}set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata wave.txt {" ".join(columns)}
-.endc
+{macro.record("wave", columns)}.endc
 .end
 """
 
