@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/sailclock.toml
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 C ?= tt
 V ?= 1.80
 T ?= 27
@@ -12,9 +13,13 @@ CORNER = $(C)_$(subst -,m,$(T))C_$(subst .,v,$(V))
 
 include benches/macro/cosim.mk
 
-.PHONY: all typ corner wake reference check test signoff sweep crossings energy cal layout clean
+.PHONY: all gds typ corner wake reference check test signoff sweep crossings energy cal layout clean
 
-all: build/cosim/cal.vvp
+all: build/cosim/cal.vvp gds
+
+# Drawn core, written to build/gds
+gds:
+	$(LAYOUT_PYTHON) layout/core.py
 
 # Whole macro at typical
 typ: all
@@ -27,7 +32,7 @@ corner: all
 	$(SIGNOFF) sim $(CONFIG) comparator --corner $(CORNER) --samples 5
 
 # Power-down and wake-up, release swept over a period of clk_in
-wake:
+wake: gds
 	$(SIGNOFF) sim $(CONFIG) pulsegen_pd --corner tt_27C_1v80 --at release_phase=0.1e-9,0.5e-9,0.9e-9,1.2e-9,1.5e-9,1.9e-9
 
 # Reference of least energy at the macro's slew at typical
@@ -40,20 +45,21 @@ sweep:
 
 # Block benches at the range crossings, outside CI (doc/crossings.rst)
 CROSSINGS := ss_m40C_1v98,ff_100C_1v62,ss_m40C_1v62_low,ff_100C_1v98_high
-crossings:
+crossings: gds
 	for bench in comparator comparator_offset divider precharge; do \
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || exit 1; done
 	$(SIGNOFF) sim signoff/crossings.toml pulsegen --corner $(CROSSINGS) --at code=0,7,8,15 -j 3 --out build/crossings/pulsegen
 	$(SIGNOFF) sim signoff/crossings.toml pulsegen_pd --corner $(CROSSINGS) --at release_phase=1.2e-9 -j 3 --out build/crossings/pulsegen_pd
 
 # Pulse generator energy a cycle by sub-block, at typical
-energy:
+energy: gds
 	$(PYTHON) benches/sweep/pulsegen_energy.py --corner tt_27C_1v80 --code 8
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
@@ -62,9 +68,10 @@ cal:
 	@echo "make cal: the behavioural model (model/sailclock_model.sv) and its calibration run are not built yet" >&2
 	@exit 1
 
-layout:
-	@echo "make layout: the core layout script (layout/core.py) and signoff/core.toml are not built yet" >&2
-	@exit 1
+# Core layout, its sign-off and its picture
+layout: gds
+	$(SIGNOFF) run signoff/core.toml
+	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build

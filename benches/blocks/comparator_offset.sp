@@ -15,7 +15,7 @@ cdecouple vdd 0 100p
 * Tank stand-in through 10 Ohm
 vtank tank_source 0 pwl(0 {vdd/2-span} {first} {vdd/2-span} {stop} {vdd/2-span+step*strobes})
 rtank tank_source tank 10
-xtank tank 0 tank
+xtank tank 0 sky130_fd_pr__cap_mim_m3_1 w=99 l=99
 
 * Strobe as the search gives it, 10 ns high, through 50 Ohm
 vstrobe strobe_source 0 pulse(0 {vdd} {first} 50p 50p 10n {period})

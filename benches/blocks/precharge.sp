@@ -6,10 +6,8 @@ Precharge bench
 vsupply vdd 0 {vdd}
 xdivider vmid vdd 0 divider
 
-* 20 pF tank, 0.2 V above mid-rail
-xtank tank_top 0 sky130_fd_pr__cap_mim_m3_1 w=99 l=99
-vsense tank_top tank 0
-.ic v(tank_top)={vdd/2+offset}
+* Switch current measured where mid-rail enters the core
+vsense vmid_core vmid 0
 
 * pre asserted at 100 ns through 50 Ohm
 vpre pre_source 0 pwl(0 0 100n 0 100.05n {vdd})
@@ -17,7 +15,18 @@ rpre pre_source pre 50
 vpre_b pre_b_source 0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
 rpre_b pre_b_source pre_b 50
 
-xswitch tank vmid pre pre_b vdd 0 precharge
+* Core with its last stage and window switches held off, tank 0.2 V above mid-rail
+vup up_source 0 {vdd}
+rup up_source up_n 50
+vdn dn_source 0 0
+rdn dn_source dn 50
+vwin_r win_r_source 0 0
+rwin_r win_r_source win_r 50
+vwin_fb win_fb_source 0 {vdd}
+rwin_fb win_fb_source win_fb 50
+xcore up_n dn win_r win_fb pre pre_b out tank vmid_core vdd 0 sailclock_core
+cload out 0 1.2p
+.ic v(tank)={vdd/2+offset}
 
 .tran 0.1n 40u
 
@@ -27,7 +36,7 @@ xswitch tank vmid pre pre_b vdd 0 precharge
 
 * on resistance just after pre rises
 .meas tran tank_on find v(tank) at=105n
-.meas tran vmid_on find v(vmid) at=105n
+.meas tran vmid_on find v(vmid_core) at=105n
 .meas tran current_on find i(vsense) at=105n
 .meas tran ron_kohm param='1e-3*(tank_on-vmid_on)/current_on'
 

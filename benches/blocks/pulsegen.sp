@@ -28,25 +28,20 @@ vpd pd 0 0
 * Timing, gate drivers and core
 xpulse clk pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
 xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd 0 driver_pre
-xout up_n dn out vdd 0 driver_out
-xgate out tank win_r win_fb vdd 0 tgate
-xtank tank 0 tank
+xcore up_n dn win_r win_fb pre pre_b out tank half vdd 0 sailclock_core
 .ic v(tank)={vdd/2}
 
 * Precharge held off, mid-rail through 100 kOhm
 vhalf half_source 0 {vdd/2}
 rhalf half_source half 100k
-xhold tank half pre pre_b vdd 0 precharge
 
-* Wire loads of the macro
+* Wire loads between the blocks
 cwire_up up_n 0 25f
 cwire_dn dn 0 25f
 cwire_win_r win_r 0 25f
 cwire_win_fb win_fb 0 25f
 cwire_pre pre 0 10f
 cwire_pre_b pre_b 0 10f
-cwire_out out 0 20f
-cwire_tank tank 0 20f
 
 * Spine, four sections
 rspine1 out spine1 6.25

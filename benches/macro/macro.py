@@ -35,7 +35,7 @@ def header():
     pdk = os.environ["PDK_ROOT"]
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     # The levels above the leaf cells are not listed in the configuration, so they come in here
-    lines += [f'.include "{ROOT}/cells/core.spice"', f'.include "{ROOT}/cells/sailclock.spice"']
+    lines += [f'.include "{ROOT}/cells/sailclock.spice"']
     lines += [f'.include "{pdk}/{KIT_CELLS}"']
     return "\n".join(lines) + "\n"
 
@@ -151,8 +151,11 @@ def calibrate_deck(vdd, end, save_from):
     text += macro("vdd_mac") + spine("mac", "mac_out")
     text += "Xref clk_ref ref_out vdd_ref 0 reference\n" + spine("ref", "ref_out")
 
-    # Copy of the tank on a ramp at the end of the record, to measure its capacitance at this corner
-    text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\nXprobe probe 0 tank\n"
+    # Copy of the core, switches and precharge off, its tank on a ramp at the end of the record,
+    # to measure the tank's capacitance with its wiring at this corner
+    text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
+    text += "Vprobe_vdd probe_vdd 0 {vdd}\nVprobe_mid probe_mid 0 {vdd/2}\n"
+    text += "Xprobe probe_vdd 0 0 probe_vdd 0 probe_vdd 0 probe probe_mid probe_vdd 0 sailclock_core\n"
 
     # Search logic in Icarus, bridged through kit buffers on its own supply
     text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"

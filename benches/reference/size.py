@@ -94,8 +94,10 @@ run
 def macro_deck(code):
     # Leave out the reference, which this script rewrites
     config = tomllib.loads((ROOT / "signoff/sailclock.toml").read_text())
+    # Simulate the core's schematic here; the drawn core's extraction is signoff's
+    schematics = {cell["name"]: cell["schematic"] for cell in config.get("cell", [])}
     names = [name for name in config["library"]["cells"] if name != "reference"]
-    paths = [ROOT / "cells" / f"{name}.spice" for name in names] + [ROOT / "cells/core.spice", ROOT / "cells/sailclock.spice"]
+    paths = [ROOT / schematics.get(name, f"cells/{name}.spice") for name in names] + [ROOT / "cells/sailclock.spice"]
     text = f"sailclock macro slew for the reference\n{models()}" + "".join(f'.include "{path}"\n' for path in paths)
     text += macro.supply("mac", "vdd_mac") + macro.clock("mac", "clk_mac", CLOCK_START)
     trims = " ".join("vdd_mac" if code >> bit & 1 else "0" for bit in range(4))
