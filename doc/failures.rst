@@ -248,3 +248,27 @@ Reference slew mismatch after the pull-up was widened
 The reference had been sized to the macro's 154 ps, and the wider pull-up made
 the macro's worse edge 147 ps, so slew_match read 4.9% in CI. ``make
 reference`` was rerun and the row reads 2.2%.
+
+What extraction of the drawn core moved
+---------------------------------------
+
+The schematic carried 20 fF of estimated wire on out and on the tank. Magic's
+capacitance extraction of the drawn core gives out about 70 fF of wiring
+(36 fF to vdd, 13 fF to vss, 12 fF to the tank, 5 fF to up_n and the rest to
+the gate nets), most of it between the 31 interleaved source and drain strips
+of the pull-up, which sit 0.18 um apart on metal 1 along the 5.2 um fingers.
+The pull-up's gate net gains about 19 fF inside the core, mostly to vdd and
+out, on top of the 25 fF of wire between the pre-driver and the core. The tank
+gains 0.96 pF to vss, from its metal-4 sheet over the bottom-plate sheet.
+
+At tt_27C_1v80 the macro's energy rose from 6.71 to 7.01 pJ a cycle (core 3.99
+to 4.14 pJ, pre-drivers 1.99 to 2.12 pJ), so the saving fell from -28.1% to
+-33.6%. The slews rose by 3 to 6 ps, to 195 ps on the rising edge at
+ss_m40C_1v62, which is still under the 200 ps limit. The tank's time constant
+from the step deck rose from 52 to 78 ns at tt and from 53 to 92 ns at
+ss_m40C_1v62, and the cause has not been analysed. The search still finds the
+same codes (7, 12, 7 and 8) and leaves the tank within 2.5% of VDD of
+mid-rail. Figures from ``signoff run signoff/sailclock.toml`` in the clean CI
+run of commit 34d4987 (macro bench, extracted core), against the schematic
+figures of the clean CI run of 3e275a3. Nothing was changed for these, because every row that
+was met on the schematic is still met.

@@ -123,3 +123,12 @@ schematic. The macro bench was not run on this variant.
 
 The slower pull-up turn-on lengthens the rising lead, which both slows the
 rising edge and takes more charge from the tank. The variant was not kept.
+
+On the extracted core
+---------------------
+
+With the core drawn and extracted, the design of attempt 5 reads -33.6% at tt,
+-30.3% at ss_m40C_1v62, -32.6% at ss_100C_1v62 and -30.8% at ff_100C_1v98
+(macro bench, extracted core). The drawn core's wiring adds about 0.30 pJ a
+cycle at tt, as the page on design failures describes. This is not a new
+attempt, and the row stays out of reach.
