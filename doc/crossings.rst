@@ -51,8 +51,7 @@ Run each bench on its own from the project's root:
 
 Use ``-j 3`` to keep at most three simulations running at once, because the
 machine is shared. signoff runs every ngspice job on one thread. Every run
-uses the schematic netlists of the cells (``cells/{cell}.spice``) and the
-kit's models without mismatch. Each run's deck and log are placed in
+uses the kit's models without mismatch. Each run's deck and log are placed in
 ``build/crossings2/BENCH/spec/BENCH/CORNER``. The whole set takes about two
 minutes. The power-down runs take about 17 s each, the pulse generator runs
 about 8 s and the comparator offset runs 3 to 4 s.
@@ -60,8 +59,9 @@ about 8 s and the comparator offset runs 3 to 4 s.
 Results
 -------
 
-Every figure below comes from the commands above, on the schematic netlists
-as they now stand. The unit of a figure is the last part of its name (``pct``
+Every figure below comes from the commands above, on the schematic netlists,
+before the core was drawn. ``signoff/crossings.toml`` now lists the drawn core,
+so a new run simulates its extraction. The set has not been run again since. The unit of a figure is the last part of its name (``pct``
 is % of VDD, except ``duty_pct``). A "none" means that the bench's measure
 found no edge to time.
 
