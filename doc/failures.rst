@@ -272,3 +272,42 @@ mid-rail. Figures from ``signoff run signoff/sailclock.toml`` in the clean CI
 run of commit 34d4987 (macro bench, extracted core), against the schematic
 figures of the clean CI run of 3e275a3. Nothing was changed for these, because every row that
 was met on the schematic is still met.
+
+Cuts one grid step too wide in the first drawn core
+---------------------------------------------------
+
+The first run of ``signoff run signoff/core.toml --only drc`` found 12 kinds of
+error. Most were via1 and via2 cuts of 0.155 and 0.195 um, because the script
+rounded each edge of a cut to the 5 nm grid on its own. Cut arrays now round
+their origin and add the exact size. The same run found three more errors.
+Single-finger gate bars were under metal 1's least area, and are now widened
+to 0.45 um. Metal 3 beside the 5.8 um output rail was 0.3 um away, where a rail
+over 3 um wide needs 0.4 um, and the gap is now 0.45 um. Via1 on the tap strips
+had too little metal-1 end enclosure. The next run was clean in both decks.
+
+Core schematic without its children
+-----------------------------------
+
+LVS of the drawn core stopped because ``cells/core.spice`` used the last stage,
+switch, tank and precharge subcircuits, which ``signoff/core.toml`` does not
+list. The core's schematic now includes their four files.
+
+Tank probe left without its subcircuit
+--------------------------------------
+
+Once the core replaced its four children in ``signoff/sailclock.toml``, the
+macro bench's first run stopped, because its capacitance probe instantiated
+the tank subcircuit, which the configuration no longer supplies. The probe is
+now a copy of the core with its switches and precharge off, so it also counts
+the tank's wiring.
+
+Circuit fault that no longer reached the simulation
+---------------------------------------------------
+
+The joined-gate fault patched only ``cells/driver_out.spice``. With the core
+drawn, the macro's decks simulate the extraction of the layout, so that patch
+would no longer change any simulated netlist. The fault now makes the same
+slip in the layout script as well (the pull-down's gate strap joined to the
+pull-up's gate bar). The patched copy passes DRC and LVS, and reads 1.0% on the
+hand-over row against the bar of 50% (``signoff sim signoff/sailclock.toml
+pulsegen --corner tt_27C_1v80 --at code=8`` on a patched copy, extracted core).

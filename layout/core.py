@@ -217,43 +217,43 @@ def draw_tank(core):
     for i in range(COLUMNS):
         for j in range(ROWS):
             x, y = i * UNIT_PITCH, j * UNIT_PITCH
-            dummy = i in (0, COLUMNS - 1) or j in (0, ROWS - 1)
             core.box("capm", x, y, x + UNIT, y + UNIT)
-
-            # Tie each dummy's top plate to the bottom sheet on its outer side
-            if dummy:
-                if j == ROWS - 1 and i == bus_column:
-                    sides = ["left"]
-                else:
-                    sides = [name for name, edge in (("left", i == 0), ("right", i == COLUMNS - 1),
-                                                     ("bottom", j == 0), ("top", j == ROWS - 1)) if edge]
-                covered = sides == ["left"] and j == ROWS - 1 and i == bus_column
-                if covered:
-                    core.box("met4", x - 0.7, y, x + 2.0, y + UNIT)
-                    core.cuts("via3", x + 0.14, y + 0.14, x + 2.0 - 0.14, y + UNIT - 0.14)
-                else:
-                    core.box("met4", x, y, x + UNIT, y + UNIT)
-                    grid_via3(core, x, y)
-                for side in sides:
-                    if side == "left":
-                        core.box("met4", x - 0.7, y, x, y + UNIT)
-                        core.cuts("via3", x - 0.6, y + 0.14, x - 0.34 + 0.06, y + UNIT - 0.14)
-                    if side == "right":
-                        core.box("met4", x + UNIT, y, x + UNIT + 0.7, y + UNIT)
-                        core.cuts("via3", x + UNIT + 0.28, y + 0.14, x + UNIT + 0.6, y + UNIT - 0.14)
-                    if side == "bottom":
-                        core.box("met4", x, y - 0.7, x + UNIT, y)
-                        core.cuts("via3", x + 0.14, y - 0.6, x + UNIT - 0.14, y - 0.28)
-                    if side == "top":
-                        core.box("met4", x, y + UNIT, x + UNIT, y + UNIT + 0.7)
-                        core.cuts("via3", x + 0.14, y + UNIT + 0.28, x + UNIT - 0.14, y + UNIT + 0.6)
-            else:
+            if 0 < i < COLUMNS - 1 and 0 < j < ROWS - 1:
                 grid_via3(core, x, y)
+                continue
+
+            # Tie each dummy's top plate to the bottom sheet outside the array
+            # The dummy under the tank bus keeps metal 4 on its left edge only, so that the bus can cross it.
+            if i == bus_column and j == ROWS - 1:
+                core.box("met4", x, y, x + 2.0, y + UNIT)
+                core.cuts("via3", x + 0.14, y + 0.14, x + 2.0 - 0.14, y + UNIT - 0.14)
+                sides = ["left"]
+            else:
+                core.box("met4", x, y, x + UNIT, y + UNIT)
+                grid_via3(core, x, y)
+                sides = [name for name, edge in (("left", i == 0), ("right", i == COLUMNS - 1),
+                                                 ("bottom", j == 0), ("top", j == ROWS - 1)) if edge]
+            for side in sides:
+                pad, cut = dummy_tie(side, x, y)
+                core.box("met4", *pad)
+                core.cuts("via3", *cut)
 
     # Strap the units' top plates
     core.box("met4", UNIT_PITCH, UNIT_PITCH, (COLUMNS - 1) * UNIT_PITCH - (UNIT_PITCH - UNIT),
              (ROWS - 1) * UNIT_PITCH - (UNIT_PITCH - UNIT))
     return span_x, span_y
+
+
+def dummy_tie(side, x, y):
+    """Metal-4 pad beside a unit, and the room for its via3 down to the sheet, 0.28 um clear of the capm."""
+    left, bottom, right, top = x, y, x + UNIT, y + UNIT
+    if side == "left":
+        return (left - 0.7, bottom, left, top), (left - 0.6, bottom + 0.14, left - 0.28, top - 0.14)
+    if side == "right":
+        return (right, bottom, right + 0.7, top), (right + 0.28, bottom + 0.14, right + 0.6, top - 0.14)
+    if side == "bottom":
+        return (left, bottom - 0.7, right, bottom), (left + 0.14, bottom - 0.6, right - 0.14, bottom - 0.28)
+    return (left, top, right, top + 0.7), (left + 0.14, top + 0.28, right - 0.14, top + 0.6)
 
 
 def grid_via3(core, x, y):
@@ -350,7 +350,7 @@ def main():
         patch_high = high if device.up else min(high, out_low - M3_GAP)
         core.box("met3", device.x0 - 0.1, patch_low, device.x1 + 0.1, patch_high)
         via2_over(core, device.x0, patch_low, device.x1, patch_high)
-        core.cuts("via3", device.x0 + 0.0, patch_low + 0.09, device.x1 - 0.0, patch_high - 0.09)
+        core.cuts("via3", device.x0, patch_low + 0.09, device.x1, patch_high - 0.09)
 
     # Precharge strips run across the gap between the rows
     for k in (0, 1):

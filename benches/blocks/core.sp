@@ -87,6 +87,7 @@ cspine4 far 0 0.3p
 * Take them over a period and a half, so that each output edge lies whole in the window at every corner's delay.
 * Read the switch current as the tank's C dV/dt, since the tank has no terminal outside the core.
 * Take its capacitance from the kit's MIM density on the 20 units of 22.2 um, so that it follows the cap corner.
+* This leaves out the tank's wiring in the drawn core, about 5% more, so the figure reads a little low.
 .param peak_stop='start+1.5*period'
 .param tank_farad='20*sw_cap_mim_ca*(22.2+1e6*sw_cap_mim_dw)*(22.2+1e6*sw_cap_mim_dw)'
 .meas tran vdd_top max i(vmeter_vdd) from=start to=peak_stop

@@ -294,14 +294,23 @@ def main():
     result["tank_pf"] = capacitance * 1e12
     result["t_done_ns"] = found["t_done"] * 1e9
     result["slew_match_pct"] = 100 * (result["ref_slew_ps"] / result["slew_ps"] - 1)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    report(result)
     return 0
 
 
-if __name__ == "__main__":
+def report(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(bench, entry):
+    """Run a bench's main, and exit with status 1 and one line when a simulation or its record fails."""
     try:
-        sys.exit(main())
-    except (BenchError, measure.MeasureError, KeyError) as error:
-        print(f"macro bench failed: {error}", file=sys.stderr)
+        sys.exit(entry())
+    except (BenchError, measure.MeasureError, KeyError, OSError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run("macro", main)

@@ -151,15 +151,9 @@ def main():
     log(f"tank within {100 * BAND:g}% of VDD of mid-rail from {result['startup_ns']:.0f} ns, "
         f"search done at {result['done_ns']:.0f} ns")
 
-    # Report
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    macro.report(result)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (macro.BenchError, measure.MeasureError, KeyError, OSError) as error:
-        print(f"startup bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    macro.run("startup", main)
