@@ -236,7 +236,8 @@ Layout
 .. image:: core_layout.png
 
 The drawn core, ``sailclock_core``, holds the last stage, the transmission gate,
-the tank and the precharge switches in 164.6 by 156.6 um (25,782 um2). The tank
+the tank and the precharge switches in 164.6 by 156.6 um (25,782 um2, the area
+figure of ``signoff run signoff/core.toml``). The tank
 is 20 units of 22.2 um cap_mim_m3_1 in a 5 by 4 array inside a ring of 22
 dummy units, whose top plates are tied to the bottom plate. The bottom plates
 are one metal-3 sheet on vss, and the units' top plates are one metal-4 sheet.

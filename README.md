@@ -74,7 +74,8 @@ search ends at code 12, and that row is open.
 
 ![Drawn core](doc/core_layout.png)
 
-The drawn core (`layout/core.py`) is 164.6 by 156.6 um, 25,782 um2, most of
+The drawn core (`layout/core.py`) is 164.6 by 156.6 um, 25,782 um2 (the area
+figure of `signoff run signoff/core.toml` in the clean CI run), most of
 it the tank: 20 units of 1 pF cap_mim_m3_1 in a ring of 22 dummy units. The
 last stage, the transmission gate and the precharge switches sit above the
 middle of the array, as the datasheet's detail picture shows. `signoff run
