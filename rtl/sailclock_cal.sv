@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module sailclock_cal #(
-  parameter int SETTLE  = 32,
+  parameter int SETTLE  = 48,
   parameter int RECOVER = 150
 ) (
   input  logic       cal_clk,
@@ -16,10 +16,11 @@ module sailclock_cal #(
   output logic       done
 );
 
-  // Wait for each bit in proportion to its step: SETTLE for the MSB, then 0.8, 0.6 and 0.4 of it
-  localparam int SETTLE_BIT2 = (4 * SETTLE + 4) / 5;
-  localparam int SETTLE_BIT1 = (3 * SETTLE + 4) / 5;
-  localparam int SETTLE_BIT0 = (2 * SETTLE + 4) / 5;
+  // Wait for each bit until a step of 2^bit LSB has settled to 0.1 LSB behind the filter:
+  // SETTLE for the MSB, then 0.85, 0.7 and 0.55 of it, rounded up
+  localparam int SETTLE_BIT2 = (17 * SETTLE + 19) / 20;
+  localparam int SETTLE_BIT1 = (7 * SETTLE + 9) / 10;
+  localparam int SETTLE_BIT0 = (11 * SETTLE + 19) / 20;
   localparam int LONGEST = (RECOVER > SETTLE) ? RECOVER : SETTLE;
   localparam int COUNT_BITS = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 

@@ -17,7 +17,7 @@ TAU_RECORD = 400e-9
 CAL_PERIOD = 10e-9
 MEASURED_CYCLES = 20
 SETTLING = 280e-9
-SETTLE = 32
+SETTLE = 48
 RECOVER = 150
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -110,6 +110,15 @@ def search(node):
     return text
 
 
+def held(code, node):
+    """The code held in four kit flip-flops on node, loaded once at 2 ns."""
+    text = "Vload load 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)\n"
+    for bit in range(4):
+        level = node if code >> bit & 1 else "0"
+        text += kit("dfrtp_1", f"hold{bit}", {"CLK": "load", "D": level, "RESET_B": node, "Q": f"trim{bit}"}, node)
+    return text
+
+
 def record(name, columns):
     """Control lines that write each column, an ngspice expression, to NAME.txt."""
     lets = "".join(f"let {column} = {expression}\n" for column, expression in columns.items())
@@ -118,7 +127,7 @@ def record(name, columns):
 
 def search_waits(settle):
     """cal_clk cycles the search waits before each bit's strobe, most significant first."""
-    return [settle] + [(share * settle + 4) // 5 for share in (4, 3, 2)]
+    return [settle, (17 * settle + 19) // 20, (7 * settle + 9) // 10, (11 * settle + 19) // 20]
 
 
 def compile_search(folder, settle):
@@ -144,7 +153,9 @@ WAKE_COLUMNS = {
 }
 
 
-def calibrate_deck(vdd, end, save_from):
+def calibrate_deck(vdd, end, save_from, code=None, tank=None):
+    """Macro and reference with the search in Icarus, or, given a code, with that code held
+    and the tank started at tank."""
     text = f"sailclock macro and reference, calibrated\n{header()}"
     text += supply("mac", "vdd_mac") + supply("ref", "vdd_ref") + supply("log", "vdd_log")
     text += clock("mac", "clk_mac", 1e-9) + clock("ref", "clk_ref", 1e-9)
@@ -156,15 +167,21 @@ def calibrate_deck(vdd, end, save_from):
     text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
     text += "Vprobe_vdd probe_vdd 0 {vdd}\nVprobe_mid probe_mid 0 {vdd/2}\n"
     text += "Xprobe probe_vdd 0 0 probe_vdd 0 probe_vdd 0 probe probe_mid probe_vdd 0 sailclock_core\n"
-
-    # Search logic in Icarus, bridged through kit buffers on its own supply
-    text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
-    text += "Vrst rst_n 0 pwl(0 0 12n 0 12.1n {vdd})\nVstart start 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0)\n"
     text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n" + kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_log")
-    text += search("vdd_log")
 
-    # Start with the tank and its sense at mid-rail
-    text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
+    if code is None:
+        # Search logic in Icarus, bridged through kit buffers on its own supply
+        text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
+        text += "Vrst rst_n 0 pwl(0 0 12n 0 12.1n {vdd})\nVstart start 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0)\n"
+        text += search("vdd_log")
+        tank = vdd / 2
+    else:
+        # Code found by the model, held on the logic supply, and the comparator left unclocked
+        text += held(code, "vdd_log") + kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_log")
+        text += "Rcmp cmp_clk 0 1k\nVdone done 0 pwl(0 0 3n 0 3.1n {vdd})\n"
+
+    # Start with the tank and its sense at the given level
+    text += f".ic v(xmac.tank)={tank} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={tank}\n"
     text += ".save v(clk_mac) v(clk_ref) v(mac_far) v(ref_far) v(sup_mac) i(vsup_mac) v(sup_ref) i(vsup_ref)\n"
     text += ".save v(clk_mac_src) i(vclk_mac) v(clk_ref_src) i(vclk_ref) v(vdd_mac) v(xmac.tank) v(xmac.vmid)\n"
     text += ".save v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(mac_out) i(vprobe)\n"
@@ -194,11 +211,8 @@ def wake_deck(vdd, code, tank, pd_start, release, end, name):
     text += macro("vdd_mac") + spine("mac", "mac_out")
     text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
 
-    # Found code held in kit flip-flops on the macro supply, loaded once at 2 ns
-    text += "Vload load 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)\n"
-    for bit in range(4):
-        level = "vdd_mac" if code >> bit & 1 else "0"
-        text += kit("dfrtp_1", f"hold{bit}", {"CLK": "load", "D": level, "RESET_B": "vdd_mac", "Q": f"trim{bit}"}, "vdd_mac")
+    # Found code held in kit flip-flops on the macro supply
+    text += held(code, "vdd_mac")
 
     # The search's clock gate stays closed on a running cal_clk
     text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
@@ -241,23 +255,48 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     settle = int(os.environ.get("SAILCLOCK_SETTLE", str(SETTLE)))
+    full_search = os.environ.get("SIGNOFF_PROCESS", "tt") == "tt"
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
-    compile_search(folder, settle)
+    from benches.model import model as behavioural
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    parameters = model_folder / "sailclock_params.svh"
+    behavioural.write_parameters(behavioural.characterise_blocks(model_folder, vdd), vdd, parameters)
 
-    # Calibrate, settle at least three tank time constants, measure 20 cycles
-    waits = search_waits(settle)
-    search_end = 60e-9 + (sum(waits) + 2 * len(waits)) * CAL_PERIOD
-    end = search_end + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
-    found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, search_end - 250e-9))
-    code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
+    if full_search:
+        # Calibrate on transistors, settle at least three tank time constants, measure 20 cycles
+        compile_search(folder, settle)
+        waits = search_waits(settle)
+        search_end = 60e-9 + (sum(waits) + 2 * len(waits)) * CAL_PERIOD
+        end = search_end + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
+        found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, search_end - 250e-9))
+        code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
+        log(f"search done at {found['t_done'] * 1e9:.1f} ns with code {code}")
+        modelled = behavioural.run_model(model_folder, parameters, [f"+code={code}"])
+        model_saving = modelled["saving_at_code_pct"]
+    else:
+        # Search on the model, then hold its code on transistors from its settled tank
+        modelled = behavioural.run_model(model_folder, parameters)
+        code = int(modelled["trim_code"])
+        model_saving = modelled["saving_model_pct"]
+        log(f"model search found code {code}, tank {modelled['tank_settled_v']:.4f} V")
+        end = 5e-9 + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
+        found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, 0.0, code, modelled["tank_settled_v"]))
+        held_code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
+        if held_code != code:
+            raise BenchError(f"the transistor deck held code {held_code}, not the model's {code}")
     start = found["t_done"] + SETTLING
-    log(f"search done at {found['t_done'] * 1e9:.1f} ns with code {code}")
     if start + (MEASURED_CYCLES + 1) * PERIOD > end:
         raise BenchError(f"the search ended at {found['t_done'] * 1e9:.1f} ns, too late for the measured window")
     capacitance = -found["probe_current"] / PROBE_SLOPE
     log(f"tank capacitance {capacitance * 1e12:.2f} pF")
     active = run_measure([str(folder / "calibrate.txt"), "--vdd", str(vdd), "--start", str(start),
                           "--cycles", str(MEASURED_CYCLES), "--code", str(code), "--tank-farad", str(capacitance)])
+    active["model_gap_pp"] = model_saving - active["saving_pct"]
+    active["model_saving_pct"] = model_saving
+    active["model_trim_code"] = modelled["trim_code"]
+    active["model_tank_error_pct"] = modelled["tank_error_pct"]
+    active["full_search"] = int(full_search)
 
     # Power down for 100 ns with both clocks running, then release just after a rise of clk_in,
     # 300 ps before its fall, and in its low phase
