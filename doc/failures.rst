@@ -311,3 +311,57 @@ slip in the layout script as well (the pull-down's gate strap joined to the
 pull-up's gate bar). The patched copy passes DRC and LVS, and reads 1.0% on the
 hand-over row against the bar of 50% (``signoff sim signoff/sailclock.toml
 pulsegen --corner tt_27C_1v80 --at code=8`` on a patched copy, extracted core).
+
+Search deciding on an unsettled tank
+------------------------------------
+
+The logic bench's first run (``python3 benches/logic/logic.py``, model with
+the typical figures) failed 11 of its 30 boundary cases. In each, the
+comparator's input was still 0.13 to 0.19 LSB from its settled value at the
+strobe, on the side the tank came from. The waits of 32, 26, 20 and 13 cycles
+gave bit 0 only about 1.7 of the model's time constants with the filter's
+20 ns on top. A step of 2^bit LSB must settle to 0.1 LSB, which takes
+ln(13 x 2^bit) time constants behind the filter. The waits are now SETTLE = 48
+cycles for the MSB and 0.85, 0.7 and 0.55 of it for the others (48, 41, 34 and
+27 cycles), and the bench passes every case.
+
+Model fitted on a drifting tank
+-------------------------------
+
+The first characterisation deck swept the codes with the tank free, so the
+tank drifted between 0.69 and 0.78 V at ss_m40C_1v62 while the balance at
+codes 12 to 15 lies between 0.80 and 0.87 V. The model extrapolated, put the
+balance at code 15 at 0.81 V, and its search chose code 15, where the
+transistors settled at 0.868 V (+3.6% of VDD) in the macro bench's held-code
+deck. The deck now holds the tank at 42, 50 and 58% of VDD through a source,
+reads the switch's charge from that source's current, and fits each edge at
+each level. At ss_m40C_1v62 the model then found code 12 at -0.8%, against the
+transistor search's code 12 at -0.4% (``signoff sim signoff/sailclock.toml
+model --corner ss_m40C_1v62 --samples 0``, extracted core).
+
+Two slips in the same deck were found on its waveforms. The level change
+overlapped the last measured edge of each level, and the filter's charging
+current after each change flowed through the tank's source. The change now
+falls inside an unmeasured period, and the switch's charge is read on an
+ammeter between the source and the core's tank port.
+
+Code read while the last strobe settled
+---------------------------------------
+
+The model's run read the search's code in the same time step as ``done``
+rose, before the last strobe's registers had updated, and reported code 15
+where the search had kept 14. The macro bench then held code 15 on
+transistors at ss_m40C_1v62. The run now reads the code half a cal_clk period
+after ``done``.
+
+Search clocked through power-down
+---------------------------------
+
+Once the power-down deck held the code in the stock flow's gate-level netlist
+instead of four kit flip-flops, the power-down current at ff_100C_1v98 rose
+from 6.9 to 13.3 uA, against the limit of 10 uA. The search drew 7.2 uA of it,
+because its pd synchroniser and start detector were clocked by the running
+cal_clk. A second kit clock gate now stops those registers while pd is high,
+and the deck read 7.9 uA (a hand copy of the macro bench's power-down deck at
+ff_100C_1v98, code 9, extracted core). A start is therefore seen only while pd
+is low.

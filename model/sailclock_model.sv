@@ -18,7 +18,7 @@ module sailclock_model (
   real vdd;
   real c_tank, c_load;
   real level [0:2];
-  real r_rise [0:2], r_fall [0:2], dead [0:2], start_fall [0:2];
+  real r_rise [0:2], r_fall [0:2], dead [0:2];
   real window_rise;
   real window_fall [0:15];
   real e_pulsegen, e_predriver, e_buffer, e_sense, e_clock, e_network, e_reference;
@@ -54,9 +54,8 @@ module sailclock_model (
 
   // Charge that one window moves into the tank
   // The switch conducts for the window less its dead time, through the
-  // on-resistance at this tank level. The falling share starts from an
-  // effective output level, fitted at each tank level, which stands in for the
-  // last stage's pull on the output during the overlap.
+  // on-resistance at this tank level. The resistance also carries the last
+  // stage's pull on the output during the overlap.
   function automatic real share(input real v_start, input real window, input real dead_time, input real resistance);
     real conducting;
     conducting = (window > dead_time) ? window - dead_time : 0.0;
@@ -146,7 +145,7 @@ module sailclock_model (
     real moved;
     advance();
     if (active && out > 0.0) begin
-      moved         = share(at_tank(start_fall[0], start_fall[1], start_fall[2]), window_fall[trim],
+      moved         = share(vdd, window_fall[trim],
                             at_tank(dead[0], dead[1], dead[2]), at_tank(r_fall[0], r_fall[1], r_fall[2]));
       tank          = tank + moved / c_tank;
       returned_fall = returned_fall + moved;

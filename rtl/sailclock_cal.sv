@@ -30,20 +30,32 @@ module sailclock_cal #(
   logic [COUNT_BITS-1:0] count;
   logic [1:0]            bit_index;
   logic [3:0]            trial, code;
-  logic                  clear_n, enable, gated_clk;
+  logic                  clear_n, enable, gated_clk, watch_clk;
   logic                  recover_end, settle_end, launch;
   logic [COUNT_BITS-1:0] settle_last;
 
+  // Stop the free-running registers in power-down
+  // Only the two clock gates then see cal_clk. pd reaches this gate's latch
+  // unsynchronised, and a change right at a rising edge of cal_clk can give one
+  // short edge, after which every register behind the gate holds a safe value:
+  // pd_sync and pd_meta are set by pd itself, and a request is dropped in pd.
+  sky130_fd_sc_hd__dlclkp_1 watch_gate (
+    .GCLK (watch_clk),
+    .GATE (!pd),
+    .CLK  (cal_clk)
+  );
+
   // Synchronise the release of pd, whose assertion acts at once
-  always_ff @(posedge cal_clk or negedge rst_n or posedge pd)
+  always_ff @(posedge watch_clk or negedge rst_n or posedge pd)
     if (!rst_n)  {pd_sync, pd_meta} <= 2'b00;
     else if (pd) {pd_sync, pd_meta} <= 2'b11;
     else         {pd_sync, pd_meta} <= {pd_meta, 1'b0};
 
-  // Watch start and pd on the free-running clock
-  // A queued start is dropped when pd rises, but a start seen during pd is
-  // kept and runs once the recovery count ends.
-  always_ff @(posedge cal_clk or negedge rst_n)
+  // Watch start and pd while pd is low
+  // A queued start is dropped when pd rises, and a start is seen only while pd
+  // is low. One that comes within RECOVER cycles of pd falling waits for the
+  // recovery count to end.
+  always_ff @(posedge watch_clk or negedge rst_n)
     if (!rst_n) begin
       start_prev   <= 1'b0;
       request      <= 1'b0;

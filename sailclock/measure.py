@@ -343,17 +343,23 @@ def measure_function(data, vdd, start, cycles, code, capacitance=None):
     return figures
 
 
-def measure_wake(data, vdd, pd_start, pd_end, release):
-    require(data, WAKE_COLUMNS)
+def measure_down(data, pd_start, pd_end):
+    """Power-down supply current, and its split by block group; the rest is the search and the bench's buffers."""
+    require(data, ("isup_mac",))
     time = data["time"]
     figures = {"pd_current_ua": mean(time, data["isup_mac"], pd_start, pd_end) * 1e6}
-
-    # Split the power-down current by block group; the rest is the bench's flip-flops, clock gate and buffers
     groups = [group for group in GROUPS if f"i_{group}" in data]
     for group in groups:
         figures[f"pd_{group}_ua"] = mean(time, data[f"i_{group}"], pd_start, pd_end) * 1e6
     if groups:
         figures["pd_bench_logic_ua"] = figures["pd_current_ua"] - sum(figures[f"pd_{group}_ua"] for group in groups)
+    return figures
+
+
+def measure_wake(data, vdd, pd_start, pd_end, release):
+    require(data, WAKE_COLUMNS)
+    time = data["time"]
+    figures = measure_down(data, pd_start, pd_end)
     if not time[0] <= release < time[-1]:
         raise MeasureError(f"release time {release:.4g} s is outside the data")
 
@@ -409,7 +415,7 @@ def main(argv=None):
         prog="python3 -m sailclock.measure", description="Figures from a sailclock bench file.")
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--mode", choices=("function", "wake"), default="function")
+    parser.add_argument("--mode", choices=("function", "wake", "down"), default="function")
     parser.add_argument("--start", type=float)
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--code", type=int)
@@ -429,6 +435,11 @@ def main(argv=None):
             data = load(arguments.file)
             figures = measure_function(
                 data, arguments.vdd, arguments.start, arguments.cycles, arguments.code, arguments.tank_farad)
+        elif arguments.mode == "down":
+            for option in ("pd_start", "pd_end"):
+                if getattr(arguments, option) is None:
+                    raise MeasureError(f"--{option.replace('_', '-')} is required in down mode")
+            figures = measure_down(load(arguments.file), arguments.pd_start, arguments.pd_end)
         else:
             for option in ("pd_start", "pd_end", "release"):
                 if getattr(arguments, option) is None:

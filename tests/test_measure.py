@@ -403,6 +403,32 @@ def test_pd_current(tmp_path, capsys):
     assert result["pd_current_ua"] == pytest.approx(4.0, abs=1e-6)
 
 
+def down(capsys, path, *window):
+    return figures(capsys, path, "--mode", "down", "--pd-start", window[0], "--pd-end", window[1])
+
+
+def test_down_mode_current_and_split(tmp_path, capsys):
+    data = wake_bench(0)
+    time = data["time"]
+    data["i_core"] = np.where(time < 3e-9, 1e-6, 2e-4)
+    data["i_sense"] = np.full(time.size, 2.5e-6)
+    result = down(capsys, write(tmp_path / "bench.txt", data), "1e-9", "2.5e-9")
+    assert result["pd_current_ua"] == pytest.approx(4.0, abs=1e-6)
+    assert result["pd_core_ua"] == pytest.approx(1.0, abs=1e-6)
+    assert result["pd_sense_ua"] == pytest.approx(2.5, abs=1e-6)
+    assert result["pd_bench_logic_ua"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_down_mode_window_outside_data_fails(tmp_path, capsys):
+    path = write(tmp_path / "bench.txt", wake_bench(0))
+    assert measure.main([str(path), "--vdd", str(VDD), "--mode", "down", "--pd-start", "1e-9", "--pd-end", "1"]) == 1
+
+
+def test_down_mode_needs_its_window(tmp_path, capsys):
+    path = write(tmp_path / "bench.txt", wake_bench(0))
+    assert measure.main([str(path), "--vdd", str(VDD), "--mode", "down", "--pd-start", "1e-9"]) == 1
+
+
 def test_wake_time_after_slow_edges(tmp_path, capsys):
     # Three slow cycles give six slow edges, and the good run starts at the
     # 10% crossing of the seventh

@@ -8,12 +8,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from benches.flow import netlist  # noqa: E402
 from sailclock import measure  # noqa: E402
 
 PERIOD = 2e-9
 GROUPS = measure.GROUPS
 PROBE_SLOPE = 0.8e9
 TAU_RECORD = 400e-9
+DOWN_SETTLE = 30e-9
+DOWN_RECORD = 40e-9
 CAL_PERIOD = 10e-9
 MEASURED_CYCLES = 20
 SETTLING = 280e-9
@@ -205,39 +208,63 @@ echo RESULT probe_current=$&probe_current
     return text
 
 
-def wake_deck(vdd, code, tank, pd_start, release, end, name):
+def wake_deck(vdd, code, tank, pd_start, release, end, name, gates=None, step=10e-12):
+    """Power-down and wake-up from the calibrated state, the code held in the search's gate-level
+    netlist when gates names its SPICE file, else in four kit flip-flops. pd is never asserted
+    when pd_start is None, and never released when release is None."""
     text = f"sailclock power-down and wake-up\n{header()}"
     text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
     text += macro("vdd_mac") + spine("mac", "mac_out")
     text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
-
-    # Found code held in kit flip-flops on the macro supply
-    text += held(code, "vdd_mac")
-
-    # The search's clock gate stays closed on a running cal_clk
     text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
-    text += kit("dlclkp_1", "gate", {"CLK": "cal_clk", "GATE": "0", "GCLK": "gclk"}, "vdd_mac")
-    text += "Rcmp cmp_clk 0 1k\n"
 
-    # pd through a kit buffer on the macro supply, never asserted when pd_start is None
+    if gates is not None:
+        # Search as the stock flow synthesises it, on the macro supply, started as after a finished search
+        text += f'.include "{gates}"\n'
+        text += "Xcal cal_clk vdd_mac 0 pd cmp_out_log trim0 trim1 trim2 trim3 cmp_clk done vdd_mac 0 sailclock_cal\n"
+        text += netlist.hold_code(code, "xcal")
+    else:
+        # Found code held in kit flip-flops, and the search's clock gate closed on a running cal_clk
+        text += held(code, "vdd_mac")
+        text += kit("dlclkp_1", "gate", {"CLK": "cal_clk", "GATE": "0", "GCLK": "gclk"}, "vdd_mac")
+        text += "Rcmp cmp_clk 0 1k\n"
+
+    # pd through a kit buffer on the macro supply
     if pd_start is None:
         text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n"
+    elif release is None:
+        text += f"Vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start + 50e-12} {{vdd}})\nRpd pd_src pd_in 50\n"
     else:
         text += f"Vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start + 50e-12} {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\nRpd pd_src pd_in 50\n"
     text += kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_mac")
     # Start from the calibrated steady state
     text += f".ic v(xmac.tank)={tank} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={tank}\n"
-    text += ".save v(clk_mac) v(mac_far) i(vsup_mac) v(vdd_mac) v(xmac.tank)\n"
+    text += ".save v(clk_mac) v(mac_far) i(vsup_mac) v(vdd_mac) v(xmac.tank) v(trim0) v(trim1) v(trim2) v(trim3)\n"
     text += ".save " + " ".join(f"i(vgroup_{group})" for group in GROUPS) + "\n"
     text += f"""
-.tran 5p {end}
+.tran {step:g} {end}
 .control
 run
+meas tran held0 find v(trim0) at={end - 1e-10}
+meas tran held1 find v(trim1) at={end - 1e-10}
+meas tran held2 find v(trim2) at={end - 1e-10}
+meas tran held3 find v(trim3) at={end - 1e-10}
+echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3
 {record(name, WAKE_COLUMNS)}echo RESULT finished=1
 .endc
 .end
 """
     return text
+
+
+def held_code(found, vdd, code, name):
+    """Check that a deck ended with the trim pins at code."""
+    levels = [found[f"held{bit}"] for bit in range(4)]
+    if any(vdd * 0.1 < level < vdd * 0.9 for level in levels):
+        raise BenchError(f"{name}: a trim pin ended between the rails ({levels})")
+    held = sum((level > vdd / 2) << bit for bit, level in enumerate(levels))
+    if held != code:
+        raise BenchError(f"{name}: the trim pins ended at code {held}, not {code}")
 
 
 def figures(text):
@@ -282,9 +309,9 @@ def main():
         log(f"model search found code {code}, tank {modelled['tank_settled_v']:.4f} V")
         end = 5e-9 + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
         found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, 0.0, code, modelled["tank_settled_v"]))
-        held_code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
-        if held_code != code:
-            raise BenchError(f"the transistor deck held code {held_code}, not the model's {code}")
+        kept = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
+        if kept != code:
+            raise BenchError(f"the transistor deck held code {kept}, not the model's {code}")
     start = found["t_done"] + SETTLING
     if start + (MEASURED_CYCLES + 1) * PERIOD > end:
         raise BenchError(f"the search ended at {found['t_done'] * 1e9:.1f} ns, too late for the measured window")
@@ -298,6 +325,21 @@ def main():
     active["model_tank_error_pct"] = modelled["tank_error_pct"]
     active["full_search"] = int(full_search)
 
+    # Search as the stock flow synthesises it, for the power-down deck
+    kit_spice = f"{os.environ['PDK_ROOT']}/{KIT_CELLS}"
+    verilog = netlist.synthesise(folder / "synthesis")
+    netlist.check_registers(verilog)
+    gates = netlist.to_spice(verilog, folder / "sailclock_cal_gates.spice", kit_spice)
+
+    # Power-down current with the search's gate-level netlist holding the code, both clocks running
+    # Nothing switches fast in power-down, so a 50 ps step is taken.
+    found = run_spice(folder, "down", wake_deck(vdd, code, active["tank_v"], 2e-9, None, DOWN_SETTLE + DOWN_RECORD, "down",
+                                                gates, 50e-12))
+    held_code(found, vdd, code, "down")
+    down = run_measure([str(folder / "down.txt"), "--vdd", str(vdd), "--mode", "down",
+                        "--pd-start", str(DOWN_SETTLE), "--pd-end", str(DOWN_SETTLE + DOWN_RECORD)])
+    log(f"power-down current {down['pd_current_ua']:.2f} uA")
+
     # Power down for 100 ns with both clocks running, then release just after a rise of clk_in,
     # 300 ps before its fall, and in its low phase
     pd_start = 31.2e-9
@@ -305,16 +347,18 @@ def main():
     for index, phase in enumerate((100e-12, PERIOD / 2 - 300e-12, PERIOD / 2 + 500e-12)):
         release = 131e-9 + phase
         name = f"wake{index}"
-        run_spice(folder, name, wake_deck(vdd, code, active["tank_v"], pd_start, release, release + 120e-9, name))
+        found = run_spice(folder, name, wake_deck(vdd, code, active["tank_v"], pd_start, release, release + 120e-9, name))
+        held_code(found, vdd, code, name)
         figures = run_measure([str(folder / f"{name}.txt"), "--vdd", str(vdd), "--mode", "wake",
                                "--pd-start", str(pd_start + 60e-9), "--pd-end", str(release - 1e-9), "--release", str(release)])
         log(f"release at {phase * 1e12:.0f} ps after a rise of clk_in: wake {figures['wake_ns']:.2f} ns")
         wakes.append(figures)
     sleep = dict(wakes[0])
+    sleep.update(down)
 
     # Fit the tank's time constant from a step of 3% of VDD above its calibrated level, at the found code
     step = active["tank_v"] + 0.03 * vdd
-    run_spice(folder, "tau", wake_deck(vdd, code, step, None, 0.0, TAU_RECORD, "tau"))
+    held_code(run_spice(folder, "tau", wake_deck(vdd, code, step, None, 0.0, TAU_RECORD, "tau")), vdd, code, "tau")
     record = measure.load(folder / "tau.txt")
     tau = measure.tank_time_constant(record["time"], record["tank"], 2 * PERIOD, PERIOD)
     if tau is None:
@@ -346,7 +390,7 @@ def run(bench, entry):
     """Run a bench's main, and exit with status 1 and one line when a simulation or its record fails."""
     try:
         sys.exit(entry())
-    except (BenchError, measure.MeasureError, KeyError, OSError) as error:
+    except (BenchError, measure.MeasureError, netlist.NetlistError, KeyError, OSError) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -15,7 +15,6 @@ from sailclock import characterise, measure  # noqa: E402
 
 PERIOD = bench.PERIOD
 LEAD_CYCLES = 2
-CODE_CYCLES = 2
 CODES = range(16)
 TANK_LEVELS = (0.42, 0.50, 0.58)
 SPINE_FARAD = 1.2e-12
@@ -56,15 +55,16 @@ def run_deck(folder, name, text):
 def schedule():
     """Code and tank level of each clock period of the edge deck, and the periods measured.
 
-    Each tank level runs through every code, and each code is held for two
-    periods, of which the second is measured.
+    Each tank level runs through every code, one period each, after a period
+    that is not measured, in which the tank moves to the new level.
     """
-    periods = [(CODES[0], TANK_LEVELS[0])] * LEAD_CYCLES
+    periods = [(CODES[0], TANK_LEVELS[0])] * (LEAD_CYCLES - 1)
     measured = []
     for level in TANK_LEVELS:
+        periods.append((CODES[0], level))
         for code in CODES:
-            measured += [(len(periods) + cycle, code, level) for cycle in range(1, CODE_CYCLES)]
-            periods += [(code, level)] * CODE_CYCLES
+            measured.append((len(periods), code, level))
+            periods.append((code, level))
     return periods, measured
 
 
@@ -240,11 +240,11 @@ def edge_figures(folder, vdd, found):
     def column(name):
         return np.array([row[name] for row in rows])
 
-    # Fit each edge's share at each tank level
-    # The rising window is the same at every code, so its share starts from the output's
-    # own low level with no dead time, and the resistance alone carries the level's charge.
-    # Dead codes, with no falling window, are left out of the falling fit.
-    shares = {name: [] for name in ("level", "r_rise", "r_fall", "dead", "start_fall", "rise_error", "fall_error")}
+    # Fit each edge's share at each tank level, from the output's own rail
+    # The rising window is the same at every code, so its share has no dead time, and the
+    # resistance alone carries the level's charge. Dead codes, with no falling window, are
+    # left out of the falling fit.
+    shares = {name: [] for name in ("level", "r_rise", "r_fall", "dead", "rise_error", "fall_error")}
     for level in TANK_LEVELS:
         here = np.array([held == level for _, _, held in measured])
         live = here & (column("window_fall") > 0)
@@ -252,15 +252,14 @@ def edge_figures(folder, vdd, found):
             raise bench.BenchError(f"only {np.count_nonzero(live)} falling edges at {level:g} of VDD have a window")
         r_rise, _, _ = characterise.fit_share(column("charge_rise")[here], column("tank_rise")[here],
                                               column("window_rise")[here], c_series, dead=0.0, start=0.0)
-        r_fall, dead, start_fall = characterise.fit_share(column("charge_fall")[live], column("tank_fall")[live],
-                                                          column("window_fall")[live], c_series)
+        r_fall, dead, _ = characterise.fit_share(column("charge_fall")[live], column("tank_fall")[live],
+                                                 column("window_fall")[live], c_series, start=vdd)
         modelled_rise = characterise.shared(0.0, column("tank_rise")[here], column("window_rise")[here], r_rise, 0.0, c_series)
-        modelled_fall = characterise.shared(start_fall, column("tank_fall")[live], column("window_fall")[live], r_fall, dead, c_series)
+        modelled_fall = characterise.shared(vdd, column("tank_fall")[live], column("window_fall")[live], r_fall, dead, c_series)
         shares["level"].append(float(np.mean(column("tank_rise")[here])))
         shares["r_rise"].append(r_rise)
         shares["r_fall"].append(r_fall)
         shares["dead"].append(dead)
-        shares["start_fall"].append(start_fall)
         shares["rise_error"].append(float(np.max(np.abs(modelled_rise - column("charge_rise")[here]))))
         shares["fall_error"].append(float(np.max(np.abs(modelled_fall - column("charge_fall")[live]))))
     windows = [float(np.mean([row["window_fall"] for row in rows if row["code"] == code])) for code in CODES]
@@ -327,7 +326,6 @@ def write_parameters(figures, vdd, path):
             f"r_rise[{index}] = {figures['r_rise'][index]:.6g};",
             f"r_fall[{index}] = {figures['r_fall'][index]:.6g};",
             f"dead[{index}] = {figures['dead'][index]:.6e};",
-            f"start_fall[{index}] = {figures['start_fall'][index]:.6g};",
         ]
     lines += [
         f"e_pulsegen = {energies['pulsegen']:.6e};",
@@ -395,7 +393,6 @@ def characterised_figures(figures):
         result[f"r_rise_{name}_ohm"] = figures["r_rise"][index]
         result[f"r_fall_{name}_ohm"] = figures["r_fall"][index]
         result[f"dead_{name}_ps"] = figures["dead"][index] * 1e12
-        result[f"start_fall_{name}_v"] = figures["start_fall"][index]
         result[f"fit_rise_{name}_fc"] = figures["rise_error"][index] * 1e15
         result[f"fit_fall_{name}_fc"] = figures["fall_error"][index] * 1e15
     for name, value in energies.items():
