@@ -17,27 +17,29 @@ covering part does not exist yet and stands in ``signoff/pending``.
 |     |                                               |          | spine as four RC sections                       | printed apart; two-step edge test of           |          |
 |     |                                               |          |                                                 | measure.py                                     |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
-| R3  | TG edge asymmetry puts the untrimmed tank     | critical | PMOS wider than the NMOS; trim moves only the   | function_ok needs a final code of 1 to 14;     | partly   |
-|     | beyond the trim range                         |          | falling window's start                          | tank_untrimmed row needs the model (not built) |          |
+| R3  | TG edge asymmetry puts the untrimmed tank     | critical | PMOS wider than the NMOS; trim moves only the   | function_ok needs a final code of 1 to 14;     | yes      |
+|     | beyond the trim range                         |          | falling window's start                          | tank_untrimmed row from the model bench        |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
 | R4  | Binary footer legs give a non-linear trim     | major    | Four series current-starved stages, stage i     | Pulse generator bench at codes 0 to 15         | yes      |
 |     | whose window falls with the code              |          | adds 2^i LSB when its bit is low                |                                                |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
-| R5  | Tank error stack over 4%                      | major    | 10 kOhm and 2 pF low-pass before the comparator,| tank_calibrated row in the model (not built)   | no       |
-|     |                                               |          | SETTLE = 16                                     |                                                |          |
+| R5  | Tank error stack over 4%                      | major    | 10 kOhm and 2 pF low-pass before the comparator,| tank_calibrated row in the model bench, five   | yes      |
+|     |                                               |          | waits scaled to settle each bit to 0.1 LSB      | samples at four corners; logic bench's         |          |
+|     |                                               |          |                                                 | boundary cases                                 |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
 | R6  | A kit clock buffer at the bench input skews   | critical | Each device gets a 50 ps PWL edge through       | Duty row at four corners, duty at clk_in       | yes      |
 |     | the duty by itself                            |          | 50 Ohm                                          | printed beside it                              |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
 | R7  | Running clocks in power-down cost tens of uA  | critical | Front gate blocks clk_in after the latch gate   | pd_current row at ff_100C_1v98 with both       | yes      |
-|     |                                               |          | closes; the search gates its own clock; the     | clocks running                                 |          |
-|     |                                               |          | power-down deck holds the code in kit flops     |                                                |          |
+|     |                                               |          | closes; the search gates its own clock and      | clocks running, the code held in the stock     |          |
+|     |                                               |          | stops its free-running registers in pd          | flow's gate-level netlist                      |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
-| R8  | pd during a search decides against a vmid     | major    | pd aborts the search and keeps the last code;   | Logic bench case (not built)                   | no       |
-|     | still recovering                              |          | RECOVER = 128 cycles before the next strobe     |                                                |          |
+| R8  | pd during a search decides against a vmid     | major    | pd aborts the search and keeps the last code;   | Logic bench cases: 100 ns pd in the last       | yes      |
+|     | still recovering                              |          | RECOVER = 150 cycles before the next search     | cycle of the MSB's wait, start during the      |          |
+|     |                                               |          |                                                 | recovery count                                 |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
-| R9  | Reversed trim legs are not caught by a well   | major    | Fault replaced by a divider drawn at half its   | Fault entry on tank_calibrated (not built)     | no       |
-|     | centred design                                |          | upper length                                    |                                                |          |
+| R9  | Reversed trim legs are not caught by a well   | major    | Fault replaced by a divider drawn at half its   | Fault entry on tank_calibrated; logic bench    | yes      |
+|     | centred design                                |          | upper length                                    | case with a window that falls with the code    |          |
 +-----+-----------------------------------------------+----------+-------------------------------------------------+------------------------------------------------+----------+
 | R10 | Measuring right after done overstates the     | minor    | Measurement starts 70 ns after done; drift is   | measure.py drifting-tank test; function_ok     | yes      |
 |     | saving while the tank still moves             |          | printed and limited to 0.2% of VDD              |                                                |          |
@@ -161,8 +163,10 @@ stands in ``signoff/pending`` with its figure.
      - Untrimmed balance moved beyond the trim range
      - The range and LSB were set from the tank charge a cycle at mid-rail
        against the code at four corners (pulse generator bench)
-     - tank_transistor row; window against code
-     - partly
+     - tank_transistor row; tank_untrimmed and trim_code from the model bench
+       at four corners; the model bench prints the window at codes 0, 1, 7,
+       8, 14 and 15
+     - yes
    * - R24
      - A 1 MOhm divider cannot close the power-down budget
      - Pull-up length 0.16 um from the measured leakage against drive sweep
@@ -175,6 +179,8 @@ stands in ``signoff/pending`` with its figure.
    * - R25
      - The search is long at transistor level
      - Each bit's wait is scaled to its step, and the planted circuit fault
-       runs on the pulse generator bench. Searches on the model are not built
+       runs on the pulse generator bench. The macro bench searches on the
+       model at ss and ff and holds the model's code on transistors from the
+       model's settled tank; one full transistor search stays at tt
      - CI time printed by .ci/run
-     - partly
+     - yes

@@ -102,7 +102,8 @@ contain; only a run that ends in `SIGNOFF PASS` is signed off.
 | `make energy` | the pulse generator's energy a cycle by sub-block at typical (`benches/sweep/pulsegen_energy.py`) |
 | `make layout` | draws the core into `build/gds`, runs `signoff run signoff/core.toml` and writes the layout pictures in `doc/` |
 | `make check` | the tests (`pytest`), then `signoff run signoff/core.toml` and `signoff run signoff/sailclock.toml`; this is the test command that CI runs |
-| `make cal` | not built yet; it stops with a message that names what is missing |
+| `make cal C=ss V=1.62 T=-40` | the block characterisation at one corner and the calibration search on the behavioural model, printing each strobe |
+| `make model-params` | the block characterisation at typical, written to `model/typical.svh` for the model's own benches |
 
 CI (`.ci/run`) installs its Python packages, prints `signoff/pending`, runs
 `make check` and prints the CPU time of all it ran. A clean run took 20 minutes
