@@ -365,3 +365,16 @@ cal_clk. A second kit clock gate now stops those registers while pd is high,
 and the deck read 7.9 uA (a hand copy of the macro bench's power-down deck at
 ff_100C_1v98, code 9, extracted core). A start is therefore seen only while pd
 is low.
+
+Reset in power-down lost the recovery wait
+------------------------------------------
+
+With the free-running registers stopped in power-down, the start-up bench's
+first strobe came 0.5 us after the release instead of after the 1.5 us
+recovery count, and the tank moved by up to 2.8% of VDD over the first bit's
+wait (CI run of ``signoff run signoff/sailclock.toml``, startup bench, four
+corners). The bench releases rst_n while pd is still high. rst_n had cleared
+the pd synchroniser, and with its clock stopped nothing set it again, so the
+search did not know that pd had been high. The synchroniser now has no reset,
+as pd itself sets it, and the logic bench holds a case with a reset during
+pd.

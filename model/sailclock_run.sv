@@ -6,9 +6,10 @@ module sailclock_run;
 
   localparam real CLOCK_PERIOD = 2.0;
   localparam real CAL_PERIOD   = 10.0;
+  localparam real SEARCH_LIMIT_NS = 5000.0;
 
   logic       clk_in = 1'b0, cal_clk = 1'b0;
-  logic       rst_n = 1'b1, start = 1'b0, pd = 1'b1;
+  logic       rst_n = 1'b1, start = 1'b0, pd = 1'b0;
   logic [3:0] trim_search, trim_forced, trim;
   logic       forcing = 1'b0;
   logic       cmp_clk, cmp_out, done;
@@ -88,7 +89,9 @@ module sailclock_run;
     if ($value$plusargs("trace=%s", trace_path)) trace = $fopen(trace_path, "w");
 
     // Power on with the tank precharged, then release pd at the reset code
+    // Assert reset and pd as edges, since the registers' asynchronous inputs act on edges in simulation
     #1 rst_n = 1'b0;
+    pd = 1'b1;
     #99 rst_n = 1'b1;
     #100 pd = 1'b0;
     $display("model: released at the reset code %b", trim);

@@ -46,10 +46,11 @@ module sailclock_cal #(
   );
 
   // Synchronise the release of pd, whose assertion acts at once
-  always_ff @(posedge watch_clk or negedge rst_n or posedge pd)
-    if (!rst_n)  {pd_sync, pd_meta} <= 2'b00;
-    else if (pd) {pd_sync, pd_meta} <= 2'b11;
-    else         {pd_sync, pd_meta} <= {pd_meta, 1'b0};
+  // rst_n is left out, so that a reset during pd cannot clear pd_sync while
+  // the clock is stopped, and the recovery count still follows the release.
+  always_ff @(posedge watch_clk or posedge pd)
+    if (pd) {pd_sync, pd_meta} <= 2'b11;
+    else    {pd_sync, pd_meta} <= {pd_meta, 1'b0};
 
   // Watch start and pd while pd is low
   // A queued start is dropped when pd rises, and a start is seen only while pd

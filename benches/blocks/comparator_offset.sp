@@ -1,8 +1,9 @@
 Comparator offset bench
 
 * Ramp and strobes
-* The tank ramps 1.5% of VDD either side of mid-rail, 0.25 mV a strobe.
+* The tank ramps 1.5% of VDD either side of the centre, mid-rail here, 0.25 mV a strobe.
 .param span='0.015*vdd' step=0.25m period=20n first=20n
+.param centre='vdd/2'
 .param strobes='ceil(2*span/step)+1'
 .param stop='first+strobes*period'
 
@@ -13,7 +14,7 @@ lsupply supply_l vdd 0.5n
 cdecouple vdd 0 100p
 
 * Tank stand-in through 10 Ohm
-vtank tank_source 0 pwl(0 {vdd/2-span} {first} {vdd/2-span} {stop} {vdd/2-span+step*strobes})
+vtank tank_source 0 pwl(0 {centre-span} {first} {centre-span} {stop} {centre-span+step*strobes})
 rtank tank_source tank 10
 xtank tank 0 sky130_fd_pr__cap_mim_m3_1 w=99 l=99
 

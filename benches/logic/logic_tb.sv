@@ -293,6 +293,22 @@ module logic_tb;
     check("start during recovery, code", finished && code == expected,
           $sformatf("code %0d", expected), code_text(code, finished));
 
+    // Reset during pd, then a start as soon as pd falls
+    // The search's clocks are stopped in pd, so the reset must not clear the
+    // memory of pd that the recovery count after the release rests on.
+    $display("logic: reset during pd, then a start at the release");
+    cycles(250);
+    @(negedge cal_clk) pd = 1'b1;
+    #100 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    #80 pd = 1'b0;
+    release_time = $realtime;
+    mark_now();
+    run_search(code, finished);
+    check_recovery("reset during pd, timing", finished, release_time);
+    check("reset during pd, code", finished && code == expected,
+          $sformatf("code %0d", expected), code_text(code, finished));
+
     // Reset while the second strobe is high
     $display("logic: reset in the middle of the search");
     cycles(250);

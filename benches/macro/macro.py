@@ -333,9 +333,8 @@ def main():
 
     # Power-down current with the search's gate-level netlist holding the code, both clocks running
     # Nothing switches fast in power-down, so a 50 ps step is taken.
-    found = run_spice(folder, "down", wake_deck(vdd, code, active["tank_v"], 2e-9, None, DOWN_SETTLE + DOWN_RECORD, "down",
-                                                gates, 50e-12))
-    held_code(found, vdd, code, "down")
+    held_code(run_spice(folder, "down", wake_deck(vdd, code, active["tank_v"], 2e-9, None, DOWN_SETTLE + DOWN_RECORD, "down",
+                                              gates, 50e-12)), vdd, code, "down")
     down = run_measure([str(folder / "down.txt"), "--vdd", str(vdd), "--mode", "down",
                         "--pd-start", str(DOWN_SETTLE), "--pd-end", str(DOWN_SETTLE + DOWN_RECORD)])
     log(f"power-down current {down['pd_current_ua']:.2f} uA")
@@ -347,8 +346,8 @@ def main():
     for index, phase in enumerate((100e-12, PERIOD / 2 - 300e-12, PERIOD / 2 + 500e-12)):
         release = 131e-9 + phase
         name = f"wake{index}"
-        found = run_spice(folder, name, wake_deck(vdd, code, active["tank_v"], pd_start, release, release + 120e-9, name))
-        held_code(found, vdd, code, name)
+        held_code(run_spice(folder, name, wake_deck(vdd, code, active["tank_v"], pd_start, release, release + 120e-9, name)),
+                  vdd, code, name)
         figures = run_measure([str(folder / f"{name}.txt"), "--vdd", str(vdd), "--mode", "wake",
                                "--pd-start", str(pd_start + 60e-9), "--pd-end", str(release - 1e-9), "--release", str(release)])
         log(f"release at {phase * 1e12:.0f} ps after a rise of clk_in: wake {figures['wake_ns']:.2f} ns")

@@ -169,10 +169,17 @@ run
     return text
 
 
-def offset_deck():
-    """The comparator offset bench, read from its own deck."""
+def offset_deck(centre):
+    """The comparator offset bench, read from its own deck, with its ramp centred on centre volts.
+
+    The centre is the divider's level from the passive deck, so that a divider
+    far from mid-rail still gives the comparator a trip to find.
+    """
     lines = (ROOT / "benches/blocks/comparator_offset.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    body = [f".param centre={centre:.6g}" if line.startswith(".param centre=") else line
+            for line in lines[1:] if line.strip().lower() != ".end"]
+    if not any(line.startswith(".param centre=") for line in body):
+        raise bench.BenchError("the comparator offset deck has no centre parameter")
     return "sailclock comparator offset\n" + bench.header() + "\n".join(body) + "\n.end\n"
 
 
@@ -294,7 +301,7 @@ def characterise_blocks(folder, vdd):
     run_deck(folder, "edges", edge_deck(vdd, periods))
     figures = edge_figures(folder, vdd, passive)
 
-    found = run_deck(folder, "offset", offset_deck())
+    found = run_deck(folder, "offset", offset_deck(passive["vmid_level"]))
     if "offset_mv" not in found:
         raise bench.BenchError("the offset deck printed no offset_mv")
     figures["offset"] = found["offset_mv"] * 1e-3
