@@ -375,6 +375,10 @@ recovery count, and the tank moved by up to 2.8% of VDD over the first bit's
 wait (CI run of ``signoff run signoff/sailclock.toml``, startup bench, four
 corners). The bench releases rst_n while pd is still high. rst_n had cleared
 the pd synchroniser, and with its clock stopped nothing set it again, so the
-search did not know that pd had been high. The synchroniser now has no reset,
-as pd itself sets it, and the logic bench holds a case with a reset during
-pd.
+search did not know that pd had been high. A synchroniser with no reset at
+all then failed the macro bench at tt_27C_1v80: with pd low from power-on, its
+registers stayed unknown in Icarus, and so did the recovery flag behind them,
+so the search never finished. pd now takes priority over rst_n in the
+synchroniser, which a reset clears only while pd is low. The logic bench holds
+a case with a reset during pd, and the macro bench's deck at tt_27C_1v80 gives
+the search a reset of 1.2 cal_clk periods with pd low.

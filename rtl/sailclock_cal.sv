@@ -46,11 +46,13 @@ module sailclock_cal #(
   );
 
   // Synchronise the release of pd, whose assertion acts at once
-  // rst_n is left out, so that a reset during pd cannot clear pd_sync while
-  // the clock is stopped, and the recovery count still follows the release.
-  always_ff @(posedge watch_clk or posedge pd)
-    if (pd) {pd_sync, pd_meta} <= 2'b11;
-    else    {pd_sync, pd_meta} <= {pd_meta, 1'b0};
+  // pd takes priority over rst_n, so that a reset during pd cannot clear
+  // pd_sync while the clock is stopped, and the recovery count still follows
+  // the release.
+  always_ff @(posedge watch_clk or posedge pd or negedge rst_n)
+    if (pd)          {pd_sync, pd_meta} <= 2'b11;
+    else if (!rst_n) {pd_sync, pd_meta} <= 2'b00;
+    else             {pd_sync, pd_meta} <= {pd_meta, 1'b0};
 
   // Watch start and pd while pd is low
   // A queued start is dropped when pd rises, and a start is seen only while pd

@@ -24,8 +24,8 @@ REGISTERS = {
     "code[3]": ("code[3]$_DFFE_PN1P_", "dfstp_1"),
     **{f"count[{bit}]": (f"count[{bit}]$_DFFE_PN0P_", "dfrtp_1") for bit in range(COUNT_BITS)},
     "done": ("done$_DFFE_PN0P_", "dfrtp_1"),
-    "pd_meta": ("pd_meta$_DFF_PP1_", "dfstp_1"),
-    "pd_sync": ("pd_sync$_DFF_PP1_", "dfstp_1"),
+    "pd_meta": ("pd_meta$_DFFSR_PPP_", "dfbbp_1"),
+    "pd_sync": ("pd_sync$_DFFSR_PPP_", "dfbbp_1"),
     "recovering": ("recovering$_DFFE_PN0P_", "dfrtp_1"),
     "request": ("request$_DFF_PN0_", "dfrtp_1"),
     "settling": ("settling$_DFFE_PN0P_", "dfrtp_1"),
@@ -45,6 +45,7 @@ CLOCK_GATES = {"clock_gate": ("dlclkp_1", False), "watch_gate": ("dlclkp_1", Tru
 STORAGE = {
     "dfrtp_1": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
     "dfstp_1": {"a_1032_413#": True, "a_1182_261#": False, "a_652_21#": True, "a_476_47#": False},
+    "dfbbp_1": {"a_1429_21#": True, "a_1255_47#": False, "a_648_21#": True, "a_474_413#": False},
     "dlclkp_1": {"a_642_307#": True, "a_476_413#": False},
 }
 
