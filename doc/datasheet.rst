@@ -9,12 +9,16 @@ edge drew from it. A 4-bit trim of the falling window sets the tank's balance,
 and a successive-approximation search against a StrongARM comparator chooses
 the code.
 
-Every figure here names its run. "Macro bench" means
-``signoff run signoff/sailclock.toml`` (or ``make typ`` for the typical corner),
-which runs ``benches/macro/macro.py`` with the drawn core as Magic extracts it
-(capacitance only) and the other blocks as schematics with estimated wire loads
-between them. Figures marked schematic come from the runs before the core was
-drawn.
+Every figure here names its run. "The clean CI run" is ``.ci/run`` on a clean
+clone of commit 6c922b1, which runs ``signoff run signoff/sailclock.toml``.
+Its macro bench (``benches/macro/macro.py``, or ``make typ`` for the typical
+corner) and model bench (``benches/model/model.py``) simulate the drawn core as
+Magic extracts it (capacitance only) and the other blocks as schematics with
+estimated wire loads between them. Model figures come from the behavioural
+model with block figures that its bench characterises at the same corner.
+Figures marked schematic come from the runs before the core was drawn. The
+page "Rows at four corners" (``doc/rows.rst``) lists every row of the
+specification and of the project at the four corners from the same run.
 
 Pins
 ----
@@ -42,11 +46,62 @@ Pins
 | vss       | supply    | ground                                                    |
 +-----------+-----------+-----------------------------------------------------------+
 
-The search ``sailclock_cal`` (``rtl/sailclock_cal.sv``) has the ports cal_clk
-(100 MHz), rst_n, start, pd, cmp_out, trim[3:0], cmp_clk and done. It resets to
-code 8, waits 32, 26, 20 and 13 cal_clk cycles before the strobes of its four bits
-(SETTLE = 32 scaled by 1, 0.8, 0.6 and 0.4), keeps its code through
-power-down, and waits RECOVER = 150 cycles after pd falls before a new search.
+The search ``sailclock_cal`` (``rtl/sailclock_cal.sv``) is synthesisable
+SystemVerilog on kit cells:
+
++-----------+-----------+-----------------------------------------------------------+
+| Pin       | Direction | Function                                                  |
++===========+===========+===========================================================+
+| cal_clk   | in        | 100 MHz search clock                                      |
++-----------+-----------+-----------------------------------------------------------+
+| rst_n     | in        | asynchronous reset, low sets code 8 (1000)                |
++-----------+-----------+-----------------------------------------------------------+
+| start     | in        | a rising edge while pd is low starts one search           |
++-----------+-----------+-----------------------------------------------------------+
+| pd        | in        | the macro's power-down; aborts a search and keeps the code|
++-----------+-----------+-----------------------------------------------------------+
+| cmp_out   | in        | the comparator's decision                                 |
++-----------+-----------+-----------------------------------------------------------+
+| trim[3:0] | out       | to trim3..trim0; the trial code during a search           |
++-----------+-----------+-----------------------------------------------------------+
+| cmp_clk   | out       | one cal_clk period high for each strobe                   |
++-----------+-----------+-----------------------------------------------------------+
+| done      | out       | high once a search has finished, low during one           |
++-----------+-----------+-----------------------------------------------------------+
+
+Modes
+-----
+
++-------------+------+-------------------------------+-----------------+-------------------------------+
+| Mode        | pd   | Search                        | clk_out         | Tank                          |
++=============+======+===============================+=================+===============================+
+| Power-on    | high | rst_n low, code 8             | low             | charged from 0 V to vmid by   |
+|             |      |                               |                 | the precharge                 |
++-------------+------+-------------------------------+-----------------+-------------------------------+
+| Calibration | low  | one search, 1.5 us            | follows clk_in  | follows each trial code       |
++-------------+------+-------------------------------+-----------------+-------------------------------+
+| Active      | low  | idle, code held, clocks gated | follows clk_in  | balanced near mid-rail by the |
+|             |      |                               |                 | code                          |
++-------------+------+-------------------------------+-----------------+-------------------------------+
+| Power-down  | high | idle, code held, every        | held low        | tied to vmid by the precharge |
+|             |      | register's clock stopped      |                 |                               |
++-------------+------+-------------------------------+-----------------+-------------------------------+
+
+Run a search after power-on and whenever the supply or the temperature has
+moved. The search waits RECOVER = 150 cycles of cal_clk after pd falls before
+it starts, because the precharge pulls vmid towards the tank in power-down and
+vmid recovers through the divider. A start during that count waits for its
+end, and a start while pd is high is not seen. Note that rst_n clears the
+count, so after a reset that comes within 150 cycles of pd falling you must
+wait out the rest of the count before you start a search.
+
+For each bit from the most significant one, the search sets the trial bit,
+waits, strobes the comparator once and keeps the bit, or clears it when the
+filtered tank is above vmid. The waits are 48, 41, 34 and 27 cycles of
+cal_clk (SETTLE = 48, then 0.85, 0.7 and 0.55 of it), so that a step of
+2^bit LSB settles to 0.1 LSB behind the filter with a tank time constant of
+92 ns, the slowest measured. A search therefore takes 1.5 us. The search
+truncates: it ends at the highest code whose tank lies below vmid.
 
 Edge sequence
 -------------
@@ -67,6 +122,19 @@ the gated clock. Even taps rise on the rising edge of clk_in.
 +-------------------------------+-----------------------+-----------------------+
 | Switch closes                 | tap 10                | tap 10                |
 +-------------------------------+-----------------------+-----------------------+
+
+The gates at the output of ``driver_pre`` over one period of clk_in, with
+the taps counted from each edge of clk_in (up_n and win_fb are active low):
+
+::
+
+    tap      0     2              7  8     10        0     2     3+trim      8     10
+    clk_in   /---------------------------------------\_______________________________________
+    dn       ------\_________________________________________________________/---------------
+    win_r    _____________________/--------\_________________________________________________
+    up_n     ------------------------\_____________________/---------------------------------
+    win_fb   ----------------------------------------------------\_________________/---------
+    clk_out  ________________________/------------------------------------------\____________
 
 Each command is a small NAND or NOR in the pulse generator and reaches its gate
 through two inverters in ``driver_pre``. The last stage's turn-on and the
@@ -106,81 +174,92 @@ window, which stands open in ``signoff/pending``.
 Results
 -------
 
-From ``signoff run signoff/sailclock.toml`` in a clean run of ``.ci/run``
-(macro bench, extracted core):
+From ``signoff run signoff/sailclock.toml`` in the clean run of ``.ci/run``
+(macro bench, extracted core). The search ran on transistors at tt_27C_1v80
+and on the model at the other corners, whose code the transistor deck then
+held:
 
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Figure                         | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
-+================================+=============+=============+=============+=============+
-| Energy a cycle, macro          | 7.01 pJ     | 5.44 pJ     | 5.65 pJ     | 8.64 pJ     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| of which pulse generator       | 0.70 pJ     | 0.53 pJ     | 0.57 pJ     | 0.91 pJ     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| of which pre-drivers           | 2.12 pJ     | 1.61 pJ     | 1.70 pJ     | 2.74 pJ     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| of which core                  | 4.14 pJ     | 3.27 pJ     | 3.34 pJ     | 4.95 pJ     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| of which sense blocks          | 0.01 pJ     | 0.01 pJ     | 0.01 pJ     | 0.02 pJ     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Energy a cycle, reference      | 5.24 pJ     | 4.18 pJ     | 4.26 pJ     | 6.61 pJ     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Slew rise / fall               | 147 / 139 ps| 195 / 173 ps| 181 / 186 ps| 128 / 139 ps|
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Duty at the far end            | 51.0%       | 52.3%       | 49.8%       | 50.3%       |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Trim code found                | 7           | 12          | 7           | 8           |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Tank from mid-rail             | -2.5%       | -0.4%       | +0.7%       | -2.1%       |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Tank capacitance with wiring   | 20.97 pF    | 23.46 pF    | 23.46 pF    | 18.62 pF    |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Charge pushed back a cycle     | 58 fC       | 43 fC       | 32 fC       | 22 fC       |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Overshoot at the far end       | 69 mV       | 47 mV       | 55 mV       | 84 mV       |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Wake-up, three release phases  | 4.8, 6.2,   | 5.2, 6.5,   | 5.2, 6.5,   | 4.6, 4.0,   |
-|                                | 5.4 ns      | 5.8 ns      | 5.8 ns      | 5.2 ns      |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Tank time constant             | 78 ns       | 92 ns       | 69 ns       | 56 ns       |
-+--------------------------------+-------------+-------------+-------------+-------------+
++----------------------------------+--------------+--------------+--------------+--------------+
+| Figure                           | tt_27C_1v80  | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 |
++==================================+==============+==============+==============+==============+
+| Energy a cycle, macro            | 7.01 pJ      | 5.44 pJ      | 5.67 pJ      | 8.62 pJ      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| of which pulse generator         | 0.70 pJ      | 0.53 pJ      | 0.57 pJ      | 0.91 pJ      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| of which pre-drivers             | 2.12 pJ      | 1.61 pJ      | 1.70 pJ      | 2.74 pJ      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| of which core                    | 4.14 pJ      | 3.27 pJ      | 3.37 pJ      | 4.92 pJ      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| of which sense blocks            | 0.01 pJ      | 0.01 pJ      | 0.01 pJ      | 0.02 pJ      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Energy a cycle, reference        | 5.24 pJ      | 4.18 pJ      | 4.26 pJ      | 6.61 pJ      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Saving                           | -33.6%       | -30.3%       | -33.2%       | -30.4%       |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Slew rise / fall                 | 147 / 139 ps | 195 / 173 ps | 181 / 185 ps | 127 / 140 ps |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Duty at the far end              | 50.9%        | 52.3%        | 49.8%        | 50.3%        |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Trim code found                  | 7            | 12           | 6            | 9            |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Tank from mid-rail               | -2.5%        | -0.5%        | -1.5%        | -0.2%        |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Tank capacitance with wiring     | 20.97 pF     | 23.46 pF     | 23.46 pF     | 18.62 pF     |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Charge pushed back a cycle       | 58 fC        | 43 fC        | 42 fC        | 16 fC        |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Overshoot at the far end         | 69 mV        | 47 mV        | 55 mV        | 84 mV        |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Wake-up, three release phases    | 4.8, 6.2,    | 5.1, 6.5,    | 5.1, 6.5,    | 4.6, 4.0,    |
+|                                  | 5.4 ns       | 5.7 ns       | 5.7 ns       | 5.2 ns       |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Tank time constant               | 57 ns        | 92 ns        | 66 ns        | 57 ns        |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Active power                     | 3.50 mW      | 2.72 mW      | 2.84 mW      | 4.31 mW      |
++----------------------------------+--------------+--------------+--------------+--------------+
 
 The wake-up deck starts from the calibrated tank and the found code, holds pd
 for 100 ns with clk_in and cal_clk running, and releases it 100 ps after a rise
 of clk_in, 300 ps before its fall, and 500 ps into its low phase. Wake-up ends
 at the first output edge from which 20 cycles meet the slew limit with the tank
 within 10% of VDD of mid-rail. The time constant is fitted on a step of 3% of
-VDD above the calibrated level at the found code. On the schematic core the
-step gave 52, 53, 65 and 51 ns, and a step from mid-rail at the same code, run
-by hand on the same deck, gave 67 ns at tt, 75 ns at ss_m40C_1v62 and 91 ns at
-ss_100C_1v62. The search's waits were set from those figures. The tank
+VDD above the calibrated level at the found code, on a 10 ps step. The
+approach is not a single exponential: at tt_27C_1v80 the first 20 ns decay
+with 58 ns and the last 30 mV with about 78 ns, and the fit over the whole
+record gives 57 ns (a 5 ps step gave 78 ns in the run before). The search's
+waits are set for 92 ns, the slowest figure, at ss_m40C_1v62. The tank
 capacitance is read from a copy of the core, with its switches off, whose tank
 is ramped at the end of the record.
 
 Power-down budget
 -----------------
 
-The wake-up deck measures each block group's supply pin over 40 ns of
-power-down:
+A deck of its own holds the macro in power-down with clk_in and cal_clk
+running, and the code held in the stock flow's gate-level netlist of the
+search, started as after a finished search. It measures each block group's
+supply pin over 40 ns, 30 ns after pd rises (macro bench, same run):
 
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Group                          | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
-+================================+=============+=============+=============+=============+
-| Sense blocks (divider)         | 3.75 uA     | 3.04 uA     | 2.78 uA     | 4.52 uA     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Core (last stage, switch)      | 0.00 uA     | 0.00 uA     | 0.01 uA     | 1.57 uA     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Pre-drivers                    | 0.00 uA     | 0.00 uA     | 0.00 uA     | 0.02 uA     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Pulse generator                | 0.10 uA     | 0.08 uA     | 0.09 uA     | 0.17 uA     |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Bench logic (retained code,    | 0.41 uA     | 0.36 uA     | 0.37 uA     | 0.51 uA     |
-| search clock gate, buffers)    |             |             |             |             |
-+--------------------------------+-------------+-------------+-------------+-------------+
-| Total                          | 4.26 uA     | 3.49 uA     | 3.26 uA     | 6.79 uA     |
-+--------------------------------+-------------+-------------+-------------+-------------+
++----------------------------------+--------------+--------------+--------------+--------------+
+| Figure                           | tt_27C_1v80  | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 |
++==================================+==============+==============+==============+==============+
+| Sense blocks (divider)           | 3.76 uA      | 3.05 uA      | 2.90 uA      | 4.47 uA      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Core (last stage, switch)        | 0.00 uA      | 0.00 uA     | 0.01 uA      | 1.57 uA      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Pre-drivers                      | 0.00 uA      | 0.00 uA     | 0.00 uA      | 0.02 uA      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Pulse generator                  | 0.06 uA      | 0.04 uA      | 0.05 uA      | 0.11 uA      |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Search (gate-level netlist) and  | 1.33 uA      | 1.18 uA      | 1.22 uA      | 1.75 uA      |
+| bench buffers                    |              |              |              |              |
++----------------------------------+--------------+--------------+--------------+--------------+
+| Total                            | 5.15 uA      | 4.27 uA      | 4.19 uA      | 7.92 uA      |
++----------------------------------+--------------+--------------+--------------+--------------+
 
 The pull-up's length of 0.16 um holds the core's leakage to 1.6 uA at
-ff_100C_1v98, where the limit of 10 uA applies.
+ff_100C_1v98, where the limit of 10 uA applies. In power-down only the
+search's two clock gates see cal_clk, and the search with the bench's two
+buffers draws 1.2 to 1.8 uA.
 
 Start-up
 --------
@@ -192,7 +271,7 @@ the divider. The tank is within 10% of VDD of mid-rail after 5.6 us at tt,
 (``signoff run``, startup bench, extracted core; 0.1 to 0.2 us later than on
 the schematic core, which carried no wiring on the tank). On the schematic core
 the tank was within 1% after at most 16.0 us. After the release the search waits
-RECOVER cycles before its first strobe, and the tank moves by less than 0.02%
+RECOVER cycles before its first strobe, and the tank moves by at most 0.03%
 of VDD over the first bit's wait (same run). clk_in
 is held low in that bench until the release.
 
@@ -206,9 +285,10 @@ falling edge is the overshoot line of the results table.
 
 .. image:: tank_tt.png
 
-The tank during the last two bits of the search and up to the measured window
-(same run). The least significant bit is decided 130 ns after the one before,
-and the measurement starts 280 ns after done.
+The tank during the last bit of the search and up to the measured window
+(same run). The least significant bit is decided 270 ns after the one before,
+and its strobe shows as a kick of 2 mV on vmid. The measurement starts 280 ns
+after done.
 The plots are written by ``doc/plots.py`` from the run folder of the macro
 bench.
 
@@ -229,6 +309,141 @@ macro's 147 ps worse edge (P/N 3.8, taper 5, ``make reference``) spends 5.24 pJ,
 -33.6%. With ideal timing the bound at this slew is about +4% (note:
 Ideal-timing bound of the saving). The drawn core's wiring added about
 0.30 pJ a cycle at typical against the schematic's wire estimates.
+
+Saving against its bound
+------------------------
+
+.. image:: saving_slew.png
+
+The saving against the worse-edge slew at typical. The bound is the
+ideal-timing study of the note "Ideal-timing bound of the saving" (Result
+table), against the reference of least energy at each slew. The macro's points
+are the macro bench at tt_27C_1v80 in the clean CI run, on the extracted core
+and, before the core was drawn, on the schematic. The reference is the zero
+line by definition. At the slew that the slow corners allow, about 134 ps at
+typical, the bound is 3.5%, so the specification's 8% is out of reach with any
+timing. The macro falls short of the bound by the pulse generator and the gate
+drivers, as the section above shows.
+
+Behavioural model
+-----------------
+
+The model (``model/sailclock_model.sv``) is real-number SystemVerilog, and it
+runs the same search RTL. Each output edge moves the charge
+
+::
+
+    q = Cs (Vout - Vtank) (1 - exp(-(w - td) / (R Cs))),    Cs = CL CT / (CL + CT)
+
+from the spine into the tank, where Vout is 0 on the rising edge and VDD on
+the falling edge, w is the window at the switch's gate (on the falling edge
+the window of the present code), td is the dead time (none on the rising
+edge), and R is the on-resistance at the present tank level, taken straight
+between the three characterised levels. The last stage then finishes the edge,
+so the supply delivers CL VDD + q on each rising edge, on top of the energy a
+cycle that each block group spends of its own. In power-down the precharge
+ties the tank to vmid through its on-resistance, vmid recovers through the
+divider's Thevenin resistance into its own capacitance, and the tank leaks.
+The comparator decides sense - vmid > offset, where sense follows the tank
+through the filter's time constant.
+
+The model bench (``benches/model/model.py``) takes these figures from three
+decks at its corner and sample, all with the extracted core:
+
+- the edge deck runs the macro's own netlist with its tank held at 42, 50 and
+  58% of VDD through a source, and the trim through all 16 codes at each
+  level, beside the reference. It gives the windows, the switch's charge on
+  each edge, which is fitted to R and td at each level, and the energy a cycle
+  of each block group;
+- the comparator offset deck, with its ramp centred on the divider's level;
+- a passive deck, which gives the divider's level, its Thevenin resistance and
+  capacitance from a 1 uA step, the filter's time constant, the precharge's
+  on-resistance from 20 mV either side of mid-rail, the tank's leakage in
+  power-down, and the tank's and the output's capacitance from ramps on a copy
+  of the core with its switches off.
+
+The model then runs 3000 cycles at the reset code from a precharged tank (the
+untrimmed tank), the full search, 3000 cycles of settling (the calibrated
+tank), 1000 cycles for its energy budget, and 20 periods of 200 ns of
+power-down and 300 ns of running with the code held. ``make cal`` runs the
+same bench at one corner and prints each strobe.
+
+Characterised figures, nominal sample (model bench in the clean CI run of
+``signoff run signoff/sailclock.toml``, extracted core):
+
++------------------------------------+-------------+-------------+-------------+-------------+
+| Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
++====================================+=============+=============+=============+=============+
+| Tank, spine with the output (pF)   | 20.97, 1.36 | 23.46, 1.37 | 23.46, 1.37 | 18.62, 1.35 |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Rising R at 50% of VDD (Ohm)       | 588         | 880         | 889         | 381         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Falling R, dead time at 50% of VDD | 414, 84 ps  | 703, 138 ps | 542, 130 ps | 314, 57 ps  |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Rising window (ps)                 | 200         | 339         | 288         | 142         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Falling window at code 0, 8, 15    | 133, 228,   | 180, 354,   | 199, 328,   | 99, 165,    |
+| (ps)                               | 289         | 445         | 427         | 213         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Comparator offset (mV)             | -0.13       | -0.09       | +0.11       | +0.00       |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Divider: Thevenin R, capacitance   | 125 kOhm,   | 134 kOhm,   | 144 kOhm,   | 115 kOhm,   |
+|                                    | 2.00 pF     | 2.25 pF     | 2.25 pF     | 1.77 pF     |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Precharge on-resistance (kOhm)     | 1.7         | 11.5        | 4.6         | 1.0         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Tank leakage in power-down (nA)    | 0.02        | 0.00        | 0.30        | 3.7         |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Filter time constant (ns)          | 20.0        | 24.1        | 25.7        | 16.2        |
++------------------------------------+-------------+-------------+-------------+-------------+
+
+The fit gives every falling edge's charge within 3.9 to 7.2 fC at 50% of VDD,
+depending on the corner, and every rising edge's within 0.3 fC. At ss_m40C_1v62 code 1 gave no falling
+window in the edge deck, where the code runs up from code 0 one period at a
+time, and the model takes it as dead.
+
+The model against the transistors (model bench and macro bench, same run):
+
++------------------------------------+-------------+-------------+-------------+-------------+
+| Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
++====================================+=============+=============+=============+=============+
+| Untrimmed tank, code 8 (model)     | +0.5%       | -3.4%       | +3.2%       | -1.9%       |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Code found (model)                 | 7           | 12          | 6           | 9           |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Tank after calibration (model),    | -2.2%       | -0.8%       | -1.4%       | -0.1%       |
+| nominal                            |             |             |             |             |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Same, five mismatch samples        | -1.6 to     | -0.8 to     | -1.6 to     | -1.4 to     |
+| (tank_calibrated)                  | -0.5%       | 0.0%        | +0.1%       | -0.4%       |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Code and tank on transistors       | 7, -2.5%    | 12, -0.5%   | 6, -1.5%    | 9, -0.2%    |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Saving, model and transistors      | -33.5%,     | -29.8%,     | -33.4%,     | -30.5%,     |
+|                                    | -33.6%      | -30.3%      | -33.2%      | -30.4%      |
++------------------------------------+-------------+-------------+-------------+-------------+
+| Model less transistors             | +0.2 pp     | +0.6 pp     | -0.3 pp     | -0.0 pp     |
+| (model_gap_pp)                     |             |             |             |             |
++------------------------------------+-------------+-------------+-------------+-------------+
+
+At tt_27C_1v80 the macro bench runs the search on transistors, and the model
+is run at the code it found. At the other corners the search runs on the
+model, and the transistor deck holds the model's code and starts from the
+model's settled tank, 280 ns before its 20 measured cycles.
+
+.. image:: model_search.png
+
+The tank and the code during power-on and the search, from the model at
+typical (``doc/model_plots.py`` with ``model/typical.svh``, which ``make
+model-params`` writes from the model bench at tt_27C_1v80). The tank is shown
+as its average over each period.
+
+.. image:: model_duty.png
+
+The tank while pd is asserted for 200 ns in every 500 ns with the code held
+(same run). The last edge before power-down is a falling one, so the tank
+enters power-down at the top of its ripple, and the precharge then shares it
+with vmid's capacitance.
 
 Layout
 ------
@@ -311,6 +526,9 @@ generator and pre-driver into the spine at code 8:
 Known limits of this cut
 ------------------------
 
-The saving row is out of reach by analysis and stands unmet. The pulse
-generator spends more than twice its 0.3 pJ budget, and code 0 gives no
-falling window at 1.62 V and -40 C. Each stands in ``signoff/pending``.
+The saving row is out of reach by analysis and stands unmet, at -30.3% to
+-33.6% against the bound's +3.5%. The pulse generator spends more than twice
+its 0.3 pJ budget, and code 0 gives no falling window at 1.62 V and -40 C,
+where the search ends at code 12. A start while pd is high is not seen, and a
+reset within RECOVER cycles of pd falling cancels the rest of the recovery
+count. Each open item stands in ``signoff/pending``.

@@ -28,47 +28,61 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sailclock.toml` in a clean
-run of `.ci/run`: the macro bench (`benches/macro/macro.py`) and the start-up
-bench (`benches/macro/startup.py`), with the drawn core as Magic extracts it
-(capacitance only) and the other blocks as schematics with estimated wire loads
-between them. The figure in parentheses is the same row on the schematic core,
-from the clean CI run of commit 3e275a3, before the core was drawn. signoff's
-own table (`spec/values.csv`) marks these rows schematic, because the blocks
-other than the core are still schematics. Rows marked open stand in
-`signoff/pending`.
+Every figure below comes from `.ci/run` on a clean clone of commit 6c922b1,
+which runs `signoff run signoff/sailclock.toml`: the macro bench
+(`benches/macro/macro.py`), the start-up bench, the model bench
+(`benches/model/model.py`), the logic bench and the flow script. The benches
+simulate the drawn core as Magic extracts it (capacitance only) and the other
+blocks as schematics with estimated wire loads between them. signoff's own table
+(`spec/values.csv`) marks the transistor rows schematic, because the blocks
+other than the core are still schematics. The macro bench runs the search on
+transistors at tt_27C_1v80, and on the behavioural model at the other corners,
+whose code its transistor deck then holds. Rows marked open stand in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures
+with more detail, and `doc/rows.rst` every row at every corner.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 | Status |
 |---|---|---|---|---|---|---|
-| Function (function_ok) | 1 | 1 (1) | 1 (1) | 1 (1) | 1 (1) | met |
-| Trim code found | 2 to 13 | 7 (7) | 12 (12) | 7 (7) | 8 (8) | |
-| Tank from mid-rail after calibration (tank_transistor) | within 4% of VDD | -2.5% (-2.0%) | -0.4% (-1.2%) | +0.7% (+0.6%) | -2.1% (-1.5%) | met |
-| Saving against the reference | at least 8% | -33.6% (-28.1%) | -30.3% (-24.7%) | -32.6% (-27.0%) | -30.8% (-25.6%) | open, out of reach by analysis |
-| Slew, 10 to 90%, rise / fall | at most 200 ps | 147 / 139 ps (144 / 135) | 195 / 173 ps (192 / 167) | 181 / 186 ps (176 / 180) | 128 / 139 ps (125 / 135) | met |
-| Duty cycle | 47 to 53% | 51.0% (50.9%) | 52.3% (52.2%) | 49.8% (49.7%) | 50.3% (50.3%) | met |
-| Wake-up, worst of three release phases | at most 40 ns | 6.2 ns (6.2) | 6.5 ns (6.5) | 6.5 ns (6.5) | 5.2 ns (5.2) | met |
-| Power-down current | at most 10 uA at ff | 4.3 uA (4.2) | 3.5 uA (3.5) | 3.3 uA (3.3) | 6.8 uA (6.7) | met |
-| Active power | at most 4.5 mW at tt | 3.50 mW (3.36) | | | | met |
-| Reference slew against the macro's | within 3% at tt | 0.3% (2.2%) | | | | met |
-| Start-up, power-on to the tank within 10% of mid-rail | at most 20 us (project row) | 5.6 us (5.4) | 6.6 us (6.4) | 7.0 us (6.8) | 4.7 us (4.5) | met |
-| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.70, 2.12, 4.14, 0.01 (0.70, 1.99, 3.99, 0.01) | 0.53, 1.61, 3.27, 0.01 (0.53, 1.50, 3.14, 0.01) | 0.57, 1.70, 3.34, 0.01 (0.57, 1.60, 3.21, 0.01) | 0.91, 2.74, 4.95, 0.02 (0.91, 2.58, 4.76, 0.02) | |
-| Charge pushed back into the tank a cycle (backflow_fc) | | 58 fC (55) | 43 fC (38) | 32 fC (27) | 22 fC (21) | |
-| Overshoot at the far end | | 69 mV (66) | 47 mV (44) | 55 mV (54) | 84 mV (82) | |
-| Tank time constant, 3% step above the calibrated level | | 78 ns (52) | 92 ns (53) | 69 ns (65) | 56 ns (51) | |
+| Function (function_ok) | 1 | 1 | 1 | 1 | 1 | met |
+| Saving against the reference | at least 8% | -33.6% | -30.3% | -33.2% | -30.4% | open, out of reach by analysis |
+| Slew, 10 to 90%, rise / fall | at most 200 ps | 147 / 139 ps | 195 / 173 ps | 181 / 185 ps | 127 / 140 ps | met |
+| Duty cycle | 47 to 53% | 50.9% | 52.3% | 49.8% | 50.3% | met |
+| Wake-up, worst of three release phases | at most 40 ns | 6.2 ns | 6.5 ns | 6.5 ns | 5.2 ns | met |
+| Power-down current, search as its gate-level netlist | at most 10 uA at ff | 5.2 uA | 4.3 uA | 4.2 uA | 7.9 uA | met |
+| Active power | at most 4.5 mW at tt | 3.50 mW | | | | met |
+| Trim code found | | 7 (transistors) | 12 (model) | 6 (model) | 9 (model) | |
+| Tank after calibration, transistors (tank_transistor) | within 4% of VDD | -2.5% | -0.5% | -1.5% | -0.2% | met |
+| Tank after calibration, model, five samples (tank_calibrated) | within 4% of VDD | -1.6 to -0.5% | -0.8 to 0.0% | -1.6 to +0.1% | -1.4 to -0.4% | met |
+| Tank before trim, model (tank_untrimmed) | printed | +0.5% | -3.4% | +3.2% | -1.9% | |
+| Saving, model less transistors (model_agreement) | within 3 pp | +0.2 pp | +0.6 pp | -0.3 pp | -0.0 pp | met |
+| Reference slew against the macro's | within 3% at tt | 0.3% | | | | met |
+| Start-up, power-on to the tank within 10% of mid-rail | at most 20 us (project row) | 5.6 us | 6.6 us | 7.0 us | 4.7 us | met |
+| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.70, 2.12, 4.14, 0.01 | 0.53, 1.61, 3.27, 0.01 | 0.57, 1.70, 3.37, 0.01 | 0.91, 2.74, 4.92, 0.02 | |
+| Tank time constant, 3% step above the calibrated level | | 57 ns | 92 ns | 66 ns | 57 ns | |
+
+| Logic row | Limit | Figure | Status |
+|---|---|---|---|
+| Failed checks of the logic bench (`benches/logic/logic_tb.sv`) | 0 | 0 of 43 checks | met |
+| Outputs unknown after reset, Icarus (`benches/logic/reset_tb.sv`) | 0 | 0 | met |
+| Routing violations, stock OpenROAD flow on sky130hd | 0 | 0 | met |
+| Worst slack at the slow corner (ss_100C_1v60 Liberty), 5% derate | at least 0 | 0.41 ns | met |
+| Worst slack at the fast corner (ff_n40C_1v95 Liberty), 5% derate | at least 0 | 0.17 ns | met |
 
 At tt the macro spends 7.01 pJ a cycle against the reference's 5.24 pJ at the
 same worse-edge slew (P/N 3.8, taper 5, `make reference`), a saving of -33.6%.
 With ideal timing the bound at this slew is about +4% (note: Ideal-timing
 bound of the saving). The gap is the pulse generator and the gate drivers:
-2.82 pJ a cycle against the bound's 1.28 pJ. The drawn core's wiring costs
-about 0.30 pJ a cycle against the schematic's estimates, as the page on design
-failures describes (section What extraction of the drawn core moved). The
-attempts are recorded on the saving's attempt page.
+2.82 pJ a cycle against the bound's 1.28 pJ. The attempts are recorded on the
+saving's attempt page.
 
 The pulse generator's block rows (both windows, gap, overlap, switch gate swing
 and the hand-over, at codes 0, 7, 8 and 15) run at four corners on the
 extracted core. Code 0 gives no falling window at ss_m40C_1v62, where the
 search ends at code 12, and that row is open.
+
+Both planted faults of this version are caught: the divider drawn with its
+upper half at half length moves the model's tank after calibration out of its
+limit, and a search that never clears a trial bit fails the logic bench.
 
 ## Layout
 
@@ -105,13 +119,15 @@ contain; only a run that ends in `SIGNOFF PASS` is signed off.
 | `make cal C=ss V=1.62 T=-40` | the block characterisation at one corner and the calibration search on the behavioural model, printing each strobe |
 | `make model-params` | the block characterisation at typical, written to `model/typical.svh` for the model's own benches |
 
-CI (`.ci/run`) installs its Python packages, prints `signoff/pending`, runs
-`make check` and prints the CPU time of all it ran. A clean run took 20 minutes
-on 8 cores and 135 CPU-minutes in all. Most of it is the macro bench, about 19
-minutes a corner in parallel (the search, the measured cycles, three wake-up
-decks and a step deck for the tank's time constant), and the start-up bench.
-The drawn core's own sign-off takes under a minute. The planted circuit fault
-runs on the pulse generator bench and the planted layout fault on LVS.
+CI (`.ci/run`) installs its Python packages, checks its tools, prints
+`signoff/pending`, runs `make check` and prints the CPU time of all it ran.
+The clean run on commit 6c922b1 took 30 minutes on 8 cores and 156 CPU-minutes
+in all. The longest part is the macro bench at tt_27C_1v80, which runs the
+block characterisation, the full search on transistors, the measured cycles, a
+power-down deck with the gate-level search, three wake-up decks and a step deck
+for the tank's time constant. The model bench runs 24 times (five samples and
+the nominal one at each corner), and the planted divider fault runs its 20
+samples again.
 
 ## Layout of the repository
 
@@ -120,13 +136,15 @@ runs on the pulse generator bench and the planted layout fault on LVS.
 | `cells/` | one SPICE subcircuit a block; `core.spice` and `sailclock.spice` are the levels above |
 | `layout/` | `core.py`, which draws the core with klayout.db, and `picture.py`, which renders it |
 | `rtl/` | `sailclock_cal.sv`, the trim search |
-| `benches/` | the macro and start-up benches (`macro/`), block benches (`blocks/`), the reference sizer, and the sweeps (`sweep/`) |
-| `sailclock/` | `measure.py`, the bench's measurement module |
+| `model/` | the behavioural model (`sailclock_model.sv`), its run with the search (`sailclock_run.sv`) and its typical figures (`typical.svh`, written by `make model-params`) |
+| `benches/` | the macro and start-up benches (`macro/`), the model bench (`model/`), the logic bench and reset test (`logic/`), the stock flow on the search and its gate-level netlist for ngspice (`flow/`), block benches (`blocks/`), the reference sizer, and the sweeps (`sweep/`) |
+| `sailclock/` | `measure.py`, the benches' measurement module, and `characterise.py`, the model's block figures |
 | `signoff/` | the configurations of the macro (`sailclock.toml`) and the drawn core (`core.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests and planted faults (`faults/`) |
-| `doc/` | datasheet, design review, failures, attempts |
+| `doc/` | datasheet, the rows at four corners (`rows.rst`, written by `doc/rows.py`), design review, failures, attempts, and the plot scripts |
 
 ## Status
 
-Open items stand in `signoff/pending`, which CI prints. The behavioural model
-and the logic bench and flow are not built yet.
+Open items stand in `signoff/pending`, which CI prints: the saving row (out of
+reach by analysis), the switch gate's swing and window at code 0 at
+ss_m40C_1v62, the pulse generator's energy budget and the low trim codes.
