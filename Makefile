@@ -13,7 +13,7 @@ CORNER = $(C)_$(subst -,m,$(T))C_$(subst .,v,$(V))
 
 include benches/macro/cosim.mk
 
-.PHONY: all gds typ corner wake reference check test signoff sweep crossings energy cal model-params layout clean
+.PHONY: all gds typ corner wake reference check test signoff sweep crossings trim energy cal model-params layout clean
 
 all: build/cosim/cal.vvp gds
 
@@ -50,6 +50,13 @@ crossings: gds
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || exit 1; done
 	$(SIGNOFF) sim signoff/crossings.toml pulsegen --corner $(CROSSINGS) --at code=0,7,8,15 -j 3 --out build/crossings/pulsegen
 	$(SIGNOFF) sim signoff/crossings.toml pulsegen_pd --corner $(CROSSINGS) --at release_phase=1.2e-9 -j 3 --out build/crossings/pulsegen_pd
+
+# Pulse generator at every trim code, at four corners and the crossings, written to doc/trim.rst
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+trim: gds
+	$(SIGNOFF) sim $(CONFIG) pulsegen --corner tt_27C_1v80,ss_m40C_1v62,ss_100C_1v62,ff_100C_1v98 --at code=$(CODES) -j 3 --out build/trim/corners
+	$(SIGNOFF) sim signoff/crossings.toml pulsegen --corner $(CROSSINGS) --at code=$(CODES) -j 3 --out build/trim/crossings
+	$(PYTHON) doc/trim_table.py build/trim/corners build/trim/crossings --run "\`\`make trim\`\` (the pulse-generator bench at every code, schematic pulse generator and pre-driver, extracted core)"
 
 # Pulse generator energy a cycle by sub-block, at typical
 energy: gds

@@ -3,7 +3,7 @@
 
 * tail and input pair
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ fast pull-down of the pair source
-XM1 left inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ offset sigma near 5 mV, a larger pair kicks vmid harder
+XM1 left inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ offset sigma near 5 mV, a larger pair kicks the reference tap harder
 XM2 right inn tail vss sky130_fd_pr__nfet_01v8 L=1 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * cross-coupled latch

@@ -36,7 +36,8 @@ Pins
 +-----------+-----------+-----------------------------------------------------------+
 | cmp_clk   | in        | comparator strobe from the search, low when idle          |
 +-----------+-----------+-----------------------------------------------------------+
-| cmp_out   | out       | 1 when the filtered tank is above vmid                    |
+| cmp_out   | out       | 1 when the filtered tank is above the divider's tap, half |
+|           |           | a trim step above vmid                                    |
 +-----------+-----------+-----------------------------------------------------------+
 | vdd_pulse,| supply    | 1.62 to 1.98 V, one pin for each block group (pulse       |
 | vdd_pre,  |           | generator, pre-drivers, core, sense blocks) so that the   |
@@ -78,7 +79,7 @@ Modes
 | Power-on    | high | rst_n low, code 8             | low             | charged from 0 V to vmid by   |
 |             |      |                               |                 | the precharge                 |
 +-------------+------+-------------------------------+-----------------+-------------------------------+
-| Calibration | low  | one search, 1.5 us            | follows clk_in  | follows each trial code       |
+| Calibration | low  | one search, 2.2 us            | follows clk_in  | follows each trial code       |
 +-------------+------+-------------------------------+-----------------+-------------------------------+
 | Active      | low  | idle, code held, clocks gated | follows clk_in  | balanced near mid-rail by the |
 |             |      |                               |                 | code                          |
@@ -88,88 +89,118 @@ Modes
 +-------------+------+-------------------------------+-----------------+-------------------------------+
 
 Run a search after power-on and whenever the supply or the temperature has
-moved. The search waits RECOVER = 150 cycles of cal_clk after pd falls before
+moved. The search waits RECOVER = 300 cycles of cal_clk after pd falls before
 it starts, because the precharge pulls vmid towards the tank in power-down and
-vmid recovers through the divider. A start during that count waits for its
+vmid recovers through the divider: its 125 kOhm Thevenin resistance into the
+4 pF of vmid and its tap gives about 500 ns (computed from the divider's
+values), and 3 us is six of those. A start during that count waits for its
 end, and a start while pd is high is not seen. Note that rst_n clears the
-count, so after a reset that comes within 150 cycles of pd falling you must
+count, so after a reset that comes within 300 cycles of pd falling you must
 wait out the rest of the count before you start a search.
 
 For each bit from the most significant one, the search sets the trial bit,
 waits, strobes the comparator once and keeps the bit, or clears it when the
-filtered tank is above vmid. The waits are 48, 41, 34 and 27 cycles of
-cal_clk (SETTLE = 48, then 0.85, 0.7 and 0.55 of it), so that a step of
-2^bit LSB settles to 0.1 LSB behind the filter with a tank time constant of
-92 ns, the slowest measured. A search therefore takes 1.5 us. The search
-truncates: it ends at the highest code whose tank lies below vmid.
+filtered tank is above the comparator's reference. The waits are 66, 57, 47
+and 37 cycles of cal_clk (SETTLE = 66, then 0.85, 0.7 and 0.55 of it), so that
+a step of 2^bit LSB settles to 0.1 LSB behind the filter with the slowest tank
+time constant measured, 143.9 ns at ss_m40C_1v62 (macro bench's step deck on
+the previous trim stage; the macro bench prints each corner's time constant
+and the SETTLE it needs, see Results). A search therefore takes 2.2 us.
+
+The search rounds. The comparator reads a tap of the divider 0.625% of VDD
+above vmid, half of a trim step, with its own 2 pF against the strobe's
+kickback, so the search ends at the code whose tank lies nearest to mid-rail,
+within half a step plus the comparator's offset. A second comparison at the
+code above the result could not round, because that code was strobed when its
+bit was cleared.
 
 Edge sequence
 -------------
 
-Every edge comes from one delay line of ten minimum-length stages, clocked by
-the gated clock. Even taps rise on the rising edge of clk_in.
+Every edge of the sequence comes from one structure: the front gate's output
+``clock_front_b``, the gate NOR behind it and a line of nine minimum-length
+stages. Even taps rise on the rising edge of clk_in.
 
-+-------------------------------+-----------------------+-----------------------+
-| Event                         | Rising output         | Falling output        |
-+===============================+=======================+=======================+
-| Opposing half of the last     | tap 2                 | tap 2                 |
-| stage turns off               |                       |                       |
-+-------------------------------+-----------------------+-----------------------+
-| Switch opens                  | tap 7                 | tap 3 through four    |
-|                               |                       | starved trim stages   |
-+-------------------------------+-----------------------+-----------------------+
-| Last stage turns on           | tap 8                 | tap 8                 |
-+-------------------------------+-----------------------+-----------------------+
-| Switch closes                 | tap 10                | tap 10                |
-+-------------------------------+-----------------------+-----------------------+
++-------------------------------+-----------------------------+-----------------------------+
+| Event                         | Rising output               | Falling output              |
++===============================+=============================+=============================+
+| Opposing half of the last     | tap 1                       | tap 0                       |
+| stage turns off               |                             |                             |
++-------------------------------+-----------------------------+-----------------------------+
+| Switch opens                  | tap 8                       | clock_front_b through the   |
+|                               |                             | trim stage                  |
++-------------------------------+-----------------------------+-----------------------------+
+| Last stage turns on           | tap 8, one driver stage     | tap 9                       |
+|                               | after the switch            |                             |
++-------------------------------+-----------------------------+-----------------------------+
+| Switch closes                 | two stages after the        | two stages after the        |
+|                               | pull-up's turn-on           | pull-down's turn-on         |
++-------------------------------+-----------------------------+-----------------------------+
 
-The gates at the output of ``driver_pre`` over one period of clk_in, with
-the taps counted from each edge of clk_in (up_n and win_fb are active low):
+The gates at the output of ``driver_pre`` over one period of clk_in (up_n and
+win_fb are active low):
 
 ::
 
-    tap      0     2              7  8     10        0     2     3+trim      8     10
-    clk_in   /---------------------------------------\_______________________________________
-    dn       ------\_________________________________________________________/---------------
-    win_r    _____________________/--------\_________________________________________________
-    up_n     ------------------------\_____________________/---------------------------------
-    win_fb   ----------------------------------------------------\_________________/---------
-    clk_out  ________________________/------------------------------------------\____________
+    tap      0 1            8                 0 1           8 9
+    clk_in   /--------------------------------\________________________________
+    dn       ----\______________________________________________/--------------
+    win_r    _______________/-----------\______________________________________
+    up_n     -------------------\___________________/--------------------------
+    win_fb   ----------------------------------------------\___________/-------
+    clk_out  ___________________/-------------------------------\______________
 
-Each command is a small NAND or NOR in the pulse generator and reaches its gate
-through two inverters in ``driver_pre``. The last stage's turn-on and the
-window's close take the same number of stages, so the overlap between them
-scales with the line. Both halves of the last stage turn on from tap 8, so the
-duty cycle does not follow the code.
+Each command is a NAND in the pulse generator. The pull-up turns on through a
+NAND from tap 8 and two inverters, the pull-down through a NAND from tap 9 and
+three inverters, so that the two turn-ons pass the same kind of gate and the
+duty stays within 48.4 to 50.0% at every code. The rising window opens from
+tap 8 through one inverter, one stage ahead of the pull-up. Each window closes
+on a node of the gate driver that turns its half on (``up_shut`` after the
+pull-up driver's first stage, ``dn_shut`` after the pull-down driver's second),
+so that the close follows the turn-on by two stages at every corner by
+construction.
 
-Measured by the pulse generator bench in ``signoff run
-signoff/sailclock.toml`` (clean run of ``.ci/run``, extracted core):
+The trim stage discharges its node through four NMOS of 0.84 by 0.15 um in
+series, loaded by one, two, four and eight equal loads (0.42 by 0.36 um) whose
+channels form only while their bit is low, and five loads that are always on.
+Each bit's loads take their charge from a local buffer scaled with their
+number. The stack has four times the area of two minimum devices at their
+strength, which halves the falling window's spread from mismatch. Each code adds the same delay, so
+the weights are 1:2:4:8 at every corner, and code 15 opens the falling window
+earliest. The page "Trim table" (``doc/trim.rst``) gives the window at every
+code at the four corners and the four range crossings.
+
+Measured by the pulse generator bench (``make trim``, schematic pulse
+generator and pre-driver, extracted core):
 
 +------------------------------------+-------------+-------------+-------------+-------------+
 | Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +====================================+=============+=============+=============+=============+
-| Rising: gap, lead, overlap (ps)    | 149, 57, 143| 263, 77, 262| 209, 77, 211| 94, 54, 88  |
+| Rising: gap, lead, overlap (ps)    | 102, 69, 181| 171, 81, 285| 163, 102,   | 73, 64, 132 |
+|                                    |             |             | 267         |             |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Falling lead at code 0, 8, 15 (ps) | 25, 98, 154 | none, 154,  | 17, 127, 218| 22, 69, 111 |
-|                                    |             | 239         |             |             |
+| Falling window at code 0, 8, 15    | 199, 283,   | 306, 416,   | 229, 366,   | 154, 220,   |
+| (ps)                               | 357         | 520         | 486         | 278         |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Falling overlap at code 8 (ps)     | 130         | 200         | 201         | 95          |
+| Falling lead at code 0, 8, 15 (ps) | 40, 117, 189| 62, 162, 264| 10, 127, 245| 32, 92, 149 |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Falling gap at code 15 (ps)        | 121         | 190         | 192         | 91          |
+| Falling overlap at code 8 (ps)     | 166         | 253         | 238         | 128         |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Slew rise / fall at code 8 (ps)    | 146 / 141   | 195 / 167   | 181 / 188   | 127 / 139   |
+| Falling gap at code 15 (ps)        | 61          | 122         | 143         | 38          |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Duty at code 8                     | 51%         | 52%         | 50%         | 50%         |
+| Slew rise / fall at code 8 (ps)    | 150 / 133   | 195 / 149   | 189 / 174   | 135 / 135   |
 +------------------------------------+-------------+-------------+-------------+-------------+
-
-On the schematic core the same figures were within 5 ps of these, and the
-slews 3 to 7 ps faster.
+| Duty over codes 0 to 15            | 49.4 to     | 49.2 to     | 48.4 to     | 49.4 to     |
+|                                    | 50.0%       | 49.8%       | 49.6%       | 50.0%       |
++------------------------------------+-------------+-------------+-------------+-------------+
 
 The gap is the time from the opposing half's turn-off to the switch's opening,
 the lead from the switch's opening to the last stage's turn-on, and the overlap
 from that turn-on to the switch's close, each at the gates' mid-rail. The
-falling window's lead grows with the code. At ss_m40C_1v62 code 0 gives no
-window, which stands open in ``signoff/pending``.
+falling window's lead grows with the code, and at code 0 the window opens
+just before the pull-down turns on. Note that the falling slew grows at the
+top codes (235 ps at code 15, ss_100C_1v62), where the share alone carries the
+output past 90%; the searched codes lie between 5 and 10.
 
 Results
 -------

@@ -184,3 +184,61 @@ stands in ``signoff/pending`` with its figure.
        model's settled tank; one full transistor search stays at tt
      - CI time printed by .ci/run
      - yes
+
+Review of the release and of the revised timing plan
+----------------------------------------------------
+
+These findings came from a review of the release (logs of a clean CI run,
+waveforms of the pulse-generator bench at ss_m40C_1v62 and a metered copy of
+the tt deck) and of the revised timing and trim plan. Severity follows the
+review. R29 and R32 to R35 belong to the drive half and are listed when it is
+rebuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 22 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - R26
+     - Low trim codes were a race at ss_m40C_1v62: code 1 gave no falling
+       window and codes 0 to 7 were not monotonic
+     - One trim stage with binary-weighted loads, driven from the front gate's
+       output. At code 0, ss_m40C_1v62 the start crosses mid-rail 762 ps after
+       the falling clk_in edge, 238 ps before the next edge (pulse-generator
+       bench); every code is live and the falling window grows with the code
+       at four corners and the four crossings (the trim table)
+     - Rows trim_step, pulsegen_window and pulsegen_swing (codes 0, 7, 8,
+       15) at four corners
+     - yes
+   * - R27
+     - Trim weights not binary, and a truncating search left up to one step
+       of residue
+     - Weights binary by construction (1, 2, 4 and 8 equal loads); the
+       comparator reads a divider tap half a step above vmid
+     - Rows trim_step, tank_step, tank_calibrated and tank_transistor; the
+       model bench prints the error stack
+     - yes
+   * - R28
+     - Duty up to 53.1% at ss_m40C_1v62 from a NAND turn-on against a NOR
+       turn-on
+     - Both halves turn on through a NAND from complementary taps (8 and 9),
+       the pull-down's driver one stage longer
+     - Row pulsegen_duty at codes 0, 7, 8 and 15, four corners; duty row
+     - yes
+   * - R30
+     - The tank's time constant was fitted inside the step deck's own start-up
+     - The step deck loads the code and runs ten cycles before the step, and
+       the fit starts there; SETTLE follows the slowest corner as measured
+     - tank_tau_ns printed by the macro bench at four corners
+     - yes
+   * - R31
+     - A comparison at the code above the result cannot round
+     - Every strobe compares against the divider tap half a step above vmid;
+       no extra comparison
+     - Logic-bench cases at a residue just under and just over half a step
+       and at both end codes
+     - yes

@@ -382,3 +382,158 @@ so the search never finished. pd now takes priority over rst_n in the
 synchroniser, which a reset clears only while pd is low. The logic bench holds
 a case with a reset during pd, and the macro bench's deck at tt_27C_1v80 gives
 the search a reset of 1.2 cal_clk periods with pd low.
+
+Window pulses swallowed by minimum command gates
+------------------------------------------------
+
+The first cut of the new pulse generator drove each gate driver from a
+minimum NAND at a fan-out of 6 to 8. The rising window's command pulse,
+three line stages long, fell to 0.37 V and rose again before the driver had
+switched, and the switch gate reached 29% of VDD at tt_27C_1v80 (harness run
+of the pulse generator bench). The command NANDs were widened to a fan-out of
+about 4, and the rising window now closes from the pull-up's driver (next
+entry).
+
+Rising window shortened at ff by a tap-timed close
+--------------------------------------------------
+
+With the rising window closed three line stages after it opened, the switch
+gate swung 91% of VDD at tt_27C_1v80 but 81% at ff_100C_1v98, where the line
+runs faster than the driver that forms the window (harness run, codes 0 and
+15). Each window now closes from a node of the gate driver that turns its
+half of the last stage on (``up_shut`` and ``dn_shut``), so the close follows
+the turn-on by two stages and the window scales with the drivers at every
+corner. Every gate swings at least 101% at four corners.
+
+Duty at 45% after longer PMOS in the line
+-----------------------------------------
+
+Drawing the PMOS of the even line stages and of the gate NOR at L = 0.18 um,
+to cut their off-leakage in power-down, slowed only the rising clock's path
+and moved the duty to 45.0% at tt_27C_1v80 and 41.8% at ss_m40C_1v62 (harness
+run, all codes). The line and the command gates went back to L = 0.15 um, and
+only small gates whose edges set no timing keep L = 0.18 um.
+
+Trim loads that were mostly overlap
+-----------------------------------
+
+Minimum loads of 0.42 by 0.15 um moved the falling window by only 17 ps over
+the 16 codes at tt_27C_1v80, because their overlap capacitance, present at
+every code, was comparable to their channel. The loads are now 0.42 by 0.4 um,
+whose channel is about seven times their overlap, and a stacked pull-down
+sets the step (10 to 18 ps a code over the four corners).
+
+Code 0 lost at ss_100C_1v62 with a weaker trim stage
+----------------------------------------------------
+
+A three-high NMOS stack in the trim stage, tried to cut the trim's energy,
+delayed the falling window's start at code 0 past its close at ss_100C_1v62,
+so that code gave no window (harness run). The stage keeps a two-high stack.
+
+Tank balance moved by the falling driver's PMOS length
+------------------------------------------------------
+
+The falling window's driver took L = 0.18 um on its first PMOS, which opens
+the window. The window opened about 15 ps later, and the untrimmed balance
+moved to code 11.8 at tt_27C_1v80 and past code 15 at ss_m40C_1v62. That PMOS
+is back at L = 0.15 um, and always-on loads on the trim node centre the
+balance in the range (three in the design that stands, see the entry on
+mismatch below).
+
+Trim bits of unequal weight behind the pins' source
+---------------------------------------------------
+
+The trim loads first took their channel charge straight from the trim pins,
+which the benches feed through 1 kOhm, as the search's flip-flops would
+through their wiring. Bit 3's eight loads then drew eight times the charge
+of bit 0's one load through the same resistance, so the bit weights were no
+longer 1:2:4:8 and the falling window's steps over the codes were uneven
+(exploration runs of the pulse-generator bench, not kept). Each bit now has a
+local buffer whose width scales with its number of loads, and the worst step
+of the falling window is at least 0.95 of the mean step at four corners (model
+bench characterisation of every code, ``trim_step`` row).
+
+Tank step of 1.5 to 2.4% of VDD with long trim loads
+----------------------------------------------------
+
+With trim loads of 0.42 by 0.4 um, one code moved the tank's balance by about
+1.8% of VDD at tt_27C_1v80, 1.5 to 2.4% at ss_m40C_1v62 and 2.1 to 2.4% at
+ss_100C_1v62 (transistor tank balance from three forced tank levels,
+exploration runs, not kept), above the 1.5% that half a step plus the rest of
+the error stack allows. Shorter loads (L = 0.28 um, six always-on loads) gave
+0.995 to 1.39% at the four corners' found codes (model bench, nominal), 0.995%
+at ff_100C_1v98 just under the 1.0% floor. The corners' ratio of steps was
+1.4, set by how much faster the trim ramp runs at ff than at ss; the design
+that stands (next entry) brought the ratio down.
+
+Falling window spread by mismatch in the trim stage
+---------------------------------------------------
+
+With the trim ramp set by two minimum NMOS in series (0.42 by 0.15 um), the
+model bench at four corners with five mismatch samples (``signoff sim
+signoff/sailclock.toml model``, schematic pulse generator) left the untrimmed
+tank of sample 1 at -12.6% of VDD at ss_m40C_1v62 against -3.5% nominal; the
+search stopped at code 15 and the tank at -3.8%, just inside the 4% limit. The
+pulse-generator bench at ss_m40C_1v62, code 8, five samples, gave falling
+windows of 333 to 431 ps against 414 ps nominal. In sample 1 the trimmed
+start came 62 ps late: 36 ps in the ramp and 24 ps in the inverter behind it,
+while the close moved 16 ps early. Two minimum devices carry the whole ramp,
+so their threshold mismatch moves the start by a tenth of the ramp.
+
+Tried: the stack at 0.84 by 0.3 um (four times the area at the same W/L) cut
+the spread, but the longer channel's threshold does not track the line's, and
+the window grew about 150 ps at ss_m40C_1v62 against the other corners, which
+put the corners' balance codes 10 codes apart. Taking the ramp from line tap 1
+instead of the front gate, so that the open and the close share two stages,
+started the window too late for the balance at every code and moved the duty
+to 48%. The stack is now four devices of 0.84 by 0.15 um in series: the
+strength of the old two at four times the area and the same length. The
+falling window at ss_m40C_1v62, code 8, five samples, then spread 435 to 482
+ps against 469 ps nominal (pulse-generator bench), and the loads went to
+0.42 by 0.36 um to keep the tank step within 1.0 to 1.5% of VDD. With three
+always-on loads, 30 samples of the model bench at ss_m40C_1v62 found codes 0
+to 13 (mean 5.8) and five ended at code 0, the worst at +3.2% of VDD; two more
+always-on loads centred the spread, and the page "Trim range against
+mismatch" gives the run of the design as it stands.
+
+Tank law with a kink at mid-rail in the model
+---------------------------------------------
+
+The model interpolated each switch figure straight between the three
+characterised tank levels, so its tank law had a kink at the middle level,
+which is where the search always ends. The tank step at the found code,
+read from the model, came out at 2.09, 1.34, 2.19 and 1.72% of VDD at the four
+corners (model bench, design with 0.4 um loads), depending on which side of
+the middle level the balance fell, so the row read the kink and not the trim. The model now takes a
+parabola through the three levels, straight beyond the outer ones.
+
+Search that truncated
+---------------------
+
+The release's search compared the tank with vmid itself, so it kept the code
+below the balance and the tank landed up to a whole step low: -2.5% of VDD at
+tt_27C_1v80 with no mismatch, from a step of 2.7% (clean CI run of the
+release). The comparator now reads a tap of the divider half a step above
+vmid, with its own 2 pF against kickback, so every strobe rounds; the logic
+bench holds cases just under and just over half a step, and at both end
+codes.
+
+Search deck stopped by two clocks' coinciding edges
+---------------------------------------------------
+
+The transistor search deck stopped with 'Timestep too small; trouble with
+node "vpd#branch"' at 2.065 us at tt_m40C_1v62 and at tt_100C_1v98, two
+conditions inside the specification's ranges that no row names (``signoff
+sim`` of the macro bench at those corners, outside CI; the release's deck had
+stopped at 1.29 us in the same way). The same instant at two corners pointed
+to the sources, not the circuit. At 2.065 us both clk_in (first rise at 1 ns,
+period 2 ns) and cal_clk (first rise at 5 ns, period 10 ns) begin a rising
+edge; at 1.29 us both begin a falling edge. Each source's breakpoint is
+reached by a different sum, so the two lie a rounding error apart, and
+ngspice cut its step to 6.25e-24 s to reach the second, below the resolution
+of the time. A deck with only the sources, the kit buffers and the search in
+Icarus (the macro, the reference and the probe removed, the comparator's
+output held by a source) stopped in the same way at 2.065 us, naming
+"vcmp#branch", and ran through once cal_clk started 0.25 ns later. The benches
+now place every logic source (cal_clk, rst_n, start, the held code's load and
+done, and the step deck's release) 0.25 ns off clk_in's edges.

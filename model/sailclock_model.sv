@@ -22,7 +22,7 @@ module sailclock_model (
   real window_rise;
   real window_fall [0:15];
   real e_pulsegen, e_predriver, e_buffer, e_sense, e_clock, e_network, e_reference;
-  real vmid_ratio, r_thevenin, c_mid;
+  real vmid_ratio, tap_ratio = -1.0, r_thevenin, c_mid;
   real r_precharge, i_leak;
   real offset, tau_filter;
 
@@ -32,6 +32,7 @@ module sailclock_model (
 
   // Node voltages
   real tank, vmid, sense, out;
+  real sense_low, sense_high;
   logic active = 1'b0;
 
   // Energy since the budget was cleared
@@ -41,15 +42,45 @@ module sailclock_model (
 
   real now_s, last_s, step_s;
 
+  // The tap follows vmid through its few kOhm, at its own ratio above it
+  function automatic real tap();
+    return vmid + (tap_ratio - vmid_ratio) * vdd;
+  endfunction
+
+  // Track the filtered tank's extremes, which fall on the clock edges
+  task automatic sample_sense();
+    if (sense < sense_low) sense_low = sense;
+    if (sense > sense_high) sense_high = sense;
+  endtask
+
   function automatic real c_series();
     return c_load * c_tank / (c_load + c_tank);
   endfunction
 
-  // A switch figure at the present tank level, straight between the characterised levels
+  // A switch figure at the present tank level
+  // A parabola through the three levels, so that the figures and the tank's step have no kink at
+  // mid-rail, where the search always ends; straight beyond the outer levels
   function automatic real at_tank(input real low, input real middle, input real high);
-    if (tank < level[1])
-      return low + (middle - low) * (tank - level[0]) / (level[1] - level[0]);
-    return middle + (high - middle) * (tank - level[1]) / (level[2] - level[1]);
+    real x, a, b, c, slope;
+    x = tank;
+    if (x < level[0]) x = level[0];
+    if (x > level[2]) x = level[2];
+    a = low * (x - level[1]) * (x - level[2]) / ((level[0] - level[1]) * (level[0] - level[2]));
+    b = middle * (x - level[0]) * (x - level[2]) / ((level[1] - level[0]) * (level[1] - level[2]));
+    c = high * (x - level[0]) * (x - level[1]) / ((level[2] - level[0]) * (level[2] - level[1]));
+    if (tank < level[0]) begin
+      slope = low * (2 * level[0] - level[1] - level[2]) / ((level[0] - level[1]) * (level[0] - level[2]))
+            + middle * (level[0] - level[2]) / ((level[1] - level[0]) * (level[1] - level[2]))
+            + high * (level[0] - level[1]) / ((level[2] - level[0]) * (level[2] - level[1]));
+      return a + b + c + slope * (tank - level[0]);
+    end
+    if (tank > level[2]) begin
+      slope = low * (level[2] - level[1]) / ((level[0] - level[1]) * (level[0] - level[2]))
+            + middle * (level[2] - level[0]) / ((level[1] - level[0]) * (level[1] - level[2]))
+            + high * (2 * level[2] - level[0] - level[1]) / ((level[2] - level[0]) * (level[2] - level[1]));
+      return a + b + c + slope * (tank - level[2]);
+    end
+    return a + b + c;
   endfunction
 
   // Charge that one window moves into the tank
@@ -104,12 +135,16 @@ module sailclock_model (
     delivered_rise  = 0.0;
     returned_fall   = 0.0;
     tank_sum        = 0.0;
+    sense_low       = sense;
+    sense_high      = sense;
     cycles       = 0;
     tank_samples = 0;
   endtask
 
   initial begin
     #0;
+    if (tap_ratio <= vmid_ratio)
+      $fatal(1, "model: the block figures give no tap above vmid (tap_ratio %g, vmid_ratio %g)", tap_ratio, vmid_ratio);
     step_s = 0.1e-9;
     if (r_precharge * c_mid / 20.0 < step_s) step_s = r_precharge * c_mid / 20.0;
     last_s = 0.0;
@@ -123,6 +158,7 @@ module sailclock_model (
     real moved;
     advance();
     if (active) begin
+      sample_sense();
       moved           = share(0.0, window_rise, 0.0, at_tank(r_rise[0], r_rise[1], r_rise[2]));
       tank            = tank + moved / c_tank;
       spent_load      = spent_load + vdd * (c_load * vdd + moved);
@@ -145,6 +181,7 @@ module sailclock_model (
     real moved;
     advance();
     if (active && out > 0.0) begin
+      sample_sense();
       moved         = share(vdd, window_fall[trim],
                             at_tank(dead[0], dead[1], dead[2]), at_tank(r_fall[0], r_fall[1], r_fall[2]));
       tank          = tank + moved / c_tank;
@@ -161,10 +198,10 @@ module sailclock_model (
     if (!clk_in) active = !pd;
   end
 
-  // Comparator behind the low-pass, with its offset against vmid
+  // Comparator behind the low-pass, with its offset against the tap
   always @(posedge cmp_clk) begin
     advance();
-    cmp_out = (sense - vmid) > offset;
+    cmp_out = (sense - tap()) > offset;
   end
 
   function automatic real tank_average();

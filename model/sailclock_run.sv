@@ -64,8 +64,8 @@ module sailclock_run;
   always @(posedge cmp_clk)
     if (verbose) begin
       #0.001;
-      $display("search: %8.1f ns  trim %b  tank %7.4f V  sense-vmid %+8.3f mV  offset %+7.3f mV  out %b",
-               $realtime, trim, macro.tank, 1e3 * (macro.sense - macro.vmid), 1e3 * macro.offset, cmp_out);
+      $display("search: %8.1f ns  trim %b  tank %7.4f V  sense-tap %+8.3f mV  offset %+7.3f mV  out %b",
+               $realtime, trim, macro.tank, 1e3 * (macro.sense - macro.tap()), 1e3 * macro.offset, cmp_out);
     end
 
   // Record the tank after each edge for plots
@@ -74,8 +74,8 @@ module sailclock_run;
                          $isunknown(trim) ? -1 : int'(trim));
 
   initial begin
-    real untrimmed, calibrated, lowest, highest;
-    int  code;
+    real untrimmed, calibrated, lowest, highest, below, above;
+    int  code, lower;
     bit  held;
 
     if (!$value$plusargs("untrimmed_cycles=%d", untrimmed_cycles)) untrimmed_cycles = 3000;
@@ -118,6 +118,7 @@ module sailclock_run;
     $display("tank_settled_v = %.6f", macro.tank_average());
     $display("saving_model_pct = %.4f", 100.0 * (1.0 - macro.energy_per_cycle() / macro.e_reference));
     $display("energy_model_pj = %.5f", 1e12 * macro.energy_per_cycle());
+    $display("ripple_pct = %.5f", 100.0 * (macro.sense_high - macro.sense_low) / 2.0 / macro.vdd);
 
     // Duty-cycled operation with the code held
     lowest  = macro.tank;
@@ -137,6 +138,16 @@ module sailclock_run;
     $display("duty_tank_low_pct = %.4f", percent_of_vdd(lowest));
     $display("duty_tank_high_pct = %.4f", percent_of_vdd(highest));
     $display("duty_code_held = %0d", held);
+
+    // Tank step from the found code to the next, or from 14 to 15
+    lower = (code < 15) ? code : 14;
+    forcing = 1'b1;
+    trim_forced = 4'(lower);
+    settle(settle_cycles, below);
+    trim_forced = 4'(lower + 1);
+    settle(settle_cycles, above);
+    $display("model: codes %0d and %0d settle at %.4f and %.4f V", lower, lower + 1, below, above);
+    $display("tank_step_pct = %.4f", 100.0 * (above - below) / macro.vdd);
 
     // Saving at a code given from outside, for the comparison with the transistors
     if (forced_code >= 0) begin

@@ -133,3 +133,47 @@ def edge_table(data, vdd, clock_rises, period, c_tank, lead=0.1e-9):
 def cycle_energy(data, supply, current, start, period):
     """Energy drawn through one current column over one period, in joules."""
     return integral(data["time"], data[supply] * data[current], start, start + period)
+
+
+def window_steps(windows):
+    """Worst and mean step of the falling window from each code to the next, and worst over mean.
+
+    Every code counts. A dead code has a zero window, so the step into it is
+    negative and the step out of it large.
+    """
+    values = np.asarray(windows, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasureError(f"the falling window needs one value a code, at least two codes, not shape {values.shape}")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasureError(f"a falling window is negative or not a number: {values.tolist()}")
+    steps = np.diff(values)
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        raise MeasureError(f"the falling window does not grow from the first code to the last ({mean:.4g} s a code)")
+    worst = float(np.min(steps))
+    return worst, mean, worst / mean
+
+
+def error_stack(step_pct, tap_above_pct, vmid_pct, offset_pct, ripple_pct):
+    """Worst-case terms of the tank's error after the search, in % of VDD, and their total.
+
+    The search ends at the highest code whose filtered tank reads below the
+    tap, so with the tap at exactly half the step the residue is half the
+    step. The tap's distance from half the step is added to the divider's own
+    error from mid-rail.
+    """
+    terms = (step_pct, tap_above_pct, vmid_pct, offset_pct, ripple_pct)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in terms):
+        raise MeasureError(f"an error term is not a number: {terms}")
+    if step_pct <= 0:
+        raise MeasureError(f"the tank does not rise from the found code to the next ({step_pct:.4g}% of VDD)")
+    if ripple_pct < 0:
+        raise MeasureError(f"the ripple is negative ({ripple_pct:.4g}% of VDD)")
+    stack = {
+        "residue": step_pct / 2,
+        "ripple": ripple_pct,
+        "offset": abs(offset_pct),
+        "divider": abs(vmid_pct - 50.0) + abs(tap_above_pct - step_pct / 2),
+    }
+    stack["total"] = sum(stack.values())
+    return stack

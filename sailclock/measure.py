@@ -223,15 +223,24 @@ def tank_time_constant(time, tank, start, period):
 
     Each period's mean is taken, and the change from one period to the next is
     fitted against the level, so the balance need not be reached in the record.
-    Changes below 0.1 mV a period are left out. At least eight must remain.
+    Changes below 20 uV a period, about ten times the scatter of the simulated
+    means, are left out. At least eight must remain.
     """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    if time.shape != tank.shape or time.ndim != 1:
+        raise MeasureError("the tank record and its time differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank))):
+        raise MeasureError("the tank record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the tank record's time does not increase")
     begins = np.arange(start, time[-1] - period, period)
     means = np.array([mean(time, tank, begin, begin + period) for begin in begins])
     if len(means) < 10:
         raise MeasureError("the record after the step is too short to fit the tank's time constant")
     change = np.diff(means) / period
     level = (means[1:] + means[:-1]) / 2
-    kept = np.abs(change) * period > 1e-4
+    kept = np.abs(change) * period > 2e-5
     if np.count_nonzero(kept) < 8:
         return None
     slope = np.polyfit(level[kept], change[kept], 1)[0]

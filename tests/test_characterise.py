@@ -158,3 +158,67 @@ def test_edge_table_reads_a_held_tank_from_its_current():
         assert row["charge_rise"] == pytest.approx(-1e-13, rel=0.02)
         assert row["charge_fall"] == pytest.approx(4e-14, rel=0.02)
         assert row["tank_rise"] == pytest.approx(0.9)
+
+
+def test_window_steps_known_answer():
+    worst, mean, ratio = characterise.window_steps([100e-12, 110e-12, 125e-12, 130e-12])
+    assert worst == pytest.approx(5e-12, rel=1e-9)
+    assert mean == pytest.approx(10e-12, rel=1e-9)
+    assert ratio == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("windows", [[100e-12, 101e-12, 111e-12, 121e-12], [100e-12, 110e-12, 120e-12, 121e-12]])
+def test_window_steps_picks_the_smallest_step_wherever_it_is(windows):
+    worst, mean, ratio = characterise.window_steps(windows)
+    assert worst == pytest.approx(1e-12, rel=1e-9)
+    assert mean == pytest.approx(7e-12, rel=1e-9)
+    assert ratio == pytest.approx(1 / 7, rel=1e-9)
+
+
+def test_window_steps_keeps_a_dead_code_as_a_negative_step():
+    worst, mean, ratio = characterise.window_steps([100e-12, 110e-12, 0.0, 130e-12])
+    assert worst == pytest.approx(-110e-12, rel=1e-9)
+    assert mean == pytest.approx(10e-12, rel=1e-9)
+    assert ratio == pytest.approx(-11.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("windows", [
+    [100e-12, float("nan"), 120e-12],
+    [100e-12, -5e-12, 120e-12],
+    [100e-12],
+    [[100e-12, 110e-12], [120e-12, 130e-12]],
+    [130e-12, 120e-12, 110e-12],
+])
+def test_window_steps_refuses_a_garbled_law(windows):
+    with pytest.raises(MeasureError):
+        characterise.window_steps(windows)
+
+
+def test_error_stack_known_answer():
+    stack = characterise.error_stack(1.2, 0.625, 50.1, -0.3, 0.02)
+    assert stack["residue"] == pytest.approx(0.6, rel=1e-9)
+    assert stack["ripple"] == pytest.approx(0.02, rel=1e-9)
+    assert stack["offset"] == pytest.approx(0.3, rel=1e-9)
+    assert stack["divider"] == pytest.approx(0.125, rel=1e-9)
+    assert stack["total"] == pytest.approx(1.045, rel=1e-9)
+
+
+@pytest.mark.parametrize("tap, vmid, offset", [(0.7, 50.05, 0.2), (0.5, 49.95, -0.2)])
+def test_error_stack_counts_errors_of_either_sign(tap, vmid, offset):
+    stack = characterise.error_stack(1.2, tap, vmid, offset, 0.0)
+    assert stack["divider"] == pytest.approx(0.15, rel=1e-9)
+    assert stack["offset"] == pytest.approx(0.2, rel=1e-9)
+    assert stack["total"] == pytest.approx(0.95, rel=1e-9)
+
+
+@pytest.mark.parametrize("terms", [
+    (float("nan"), 0.625, 50.0, 0.1, 0.01),
+    (1.2, 0.625, float("inf"), 0.1, 0.01),
+    (1.2, "0.625", 50.0, 0.1, 0.01),
+    (0.0, 0.625, 50.0, 0.1, 0.01),
+    (-1.2, 0.625, 50.0, 0.1, 0.01),
+    (1.2, 0.625, 50.0, 0.1, -0.01),
+])
+def test_error_stack_refuses_a_garbled_term(terms):
+    with pytest.raises(MeasureError):
+        characterise.error_stack(*terms)

@@ -485,3 +485,60 @@ def test_tank_time_constant_without_a_step():
     time = np.linspace(0, 400e-9, 40001)
     tank = np.full(time.size, VDD / 2)
     assert measure.tank_time_constant(time, tank, 0.0, PERIOD) is None
+
+
+def held_step(tau, release=25e-9, end=525e-9, start_up=8e-9):
+    """Tank held 3% of VDD above its balance until release, with the ripple of each edge and a
+    start-up of the pulse generator that swings the held tank before release."""
+    time = np.linspace(0, end, int(end / (10 * PS)) + 1)
+    balance = VDD / 2
+    level = balance + 0.03 * VDD
+    tank = np.where(time < release, level + 0.05 * np.exp(-time / start_up),
+                    balance + (level - balance) * np.exp(-(time - release) / tau))
+    # Ripple of the charge shares, whose mean over a period is zero
+    tank += 0.027 * np.sin(2 * np.pi * time / PERIOD)
+    return time, tank
+
+
+def test_tank_time_constant_after_release():
+    time, tank = held_step(97e-9)
+    tau = measure.tank_time_constant(time, tank, 25e-9 + PERIOD, PERIOD)
+    print(f"fitted {tau * 1e9:.2f} ns against 97 ns")
+    assert tau == pytest.approx(97e-9, rel=0.02)
+
+
+def test_tank_time_constant_of_a_fast_tank():
+    time, tank = held_step(45e-9)
+    assert measure.tank_time_constant(time, tank, 25e-9 + PERIOD, PERIOD) == pytest.approx(45e-9, rel=0.02)
+
+
+def test_tank_time_constant_too_short():
+    time, tank = held_step(97e-9, end=40e-9)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.tank_time_constant(time, tank, 25e-9 + PERIOD, PERIOD)
+
+
+def test_tank_time_constant_start_outside_record():
+    time, tank = held_step(97e-9)
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.tank_time_constant(time, tank, -PERIOD, PERIOD)
+
+
+def test_tank_time_constant_not_finite():
+    time, tank = held_step(97e-9)
+    tank[len(tank) // 2] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.tank_time_constant(time, tank, 25e-9 + PERIOD, PERIOD)
+
+
+def test_tank_time_constant_time_out_of_order():
+    time, tank = held_step(97e-9)
+    time[1000], time[1001] = time[1001], time[1000]
+    with pytest.raises(MeasureError, match="does not increase"):
+        measure.tank_time_constant(time, tank, 25e-9 + PERIOD, PERIOD)
+
+
+def test_tank_time_constant_columns_differ():
+    time, tank = held_step(97e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.tank_time_constant(time, tank[:-1], 25e-9 + PERIOD, PERIOD)

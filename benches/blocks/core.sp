@@ -42,8 +42,8 @@ rhalf half_source half 100k
 .include $ROOT/cells/driver_pre.spice
 
 * Drive the core's gates
-xpulse clk pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
-xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd 0 driver_pre
+xpulse clk pd trim0 trim1 trim2 trim3 up_shut dn_shut up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
+xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb up_shut dn_shut vdd 0 driver_pre
 
 * Place the core and start its tank at mid-rail
 xcore up_n dn win_r win_fb pre pre_b out tank half vdd_core vss_core sailclock_core

@@ -4,7 +4,7 @@ Precharge bench
 
 * supply and divider
 vsupply vdd 0 {vdd}
-xdivider vmid vdd 0 divider
+xdivider vmid vtap vdd 0 divider
 
 * Switch current measured where mid-rail enters the core
 vsense vmid_core vmid 0

@@ -26,8 +26,8 @@ rtrim3 trim3_source trim3 1k
 vpd pd 0 0
 
 * Timing, gate drivers and core
-xpulse clk pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
-xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd 0 driver_pre
+xpulse clk pd trim0 trim1 trim2 trim3 up_shut dn_shut up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
+xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb up_shut dn_shut vdd 0 driver_pre
 xcore up_n dn win_r win_fb pre pre_b out tank half vdd 0 sailclock_core
 .ic v(tank)={vdd/2}
 

@@ -34,8 +34,8 @@ vpd pd_source 0 pwl(0 0 {assert_time} 0 {assert_time+50p} {vdd} {release_time} {
 rpd pd_source pd 50
 
 * Timing, gate drivers and core
-xpulse clk pd trim0 trim1 trim2 trim3 up_cmd dn_cmd open_r open_fb pre pre_b vdd_blocks 0 pulsegen
-xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb vdd_blocks 0 driver_pre
+xpulse clk pd trim0 trim1 trim2 trim3 up_shut dn_shut up_cmd dn_cmd open_r open_fb pre pre_b vdd_blocks 0 pulsegen
+xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb up_shut dn_shut vdd_blocks 0 driver_pre
 xcore up_n dn win_r win_fb pre pre_b out tank half vdd_blocks 0 sailclock_core
 .ic v(tank)={vdd/2}
 
@@ -74,10 +74,10 @@ cspine4 far 0 0.3p
 .meas tran win_r_pd find v(win_r) at=quiet_end
 .meas tran win_fb_pd find v(win_fb) at=quiet_end
 .meas tran pre_pd find v(pre) at=quiet_end
-.meas tran clock_front_top max v(xpulse.clk_front) from=quiet_start to=quiet_end
+.meas tran clock_front_low min v(xpulse.clock_front_b) from=quiet_start to=quiet_end
 .meas tran out_pd_pct param='100*out_pd/vdd'
 .meas tran win_fb_pd_pct param='100*win_fb_pd/vdd'
-.meas tran clock_front_top_pct param='100*clock_front_top/vdd'
+.meas tran clock_front_low_pct param='100*clock_front_low/vdd'
 
 * First output pulse after release
 .meas tran first_rise when v(out)='vdd/2' rise=1 td=release_time

@@ -12,7 +12,19 @@ RESERVED = {"0", "gnd", "vdd", "vss"}
 KIT = "sky130_fd_sc_hd__"
 
 CODE_BITS = 4
-COUNT_BITS = 8
+
+
+def count_bits():
+    """Width of the search's wait counter, as the RTL derives it from its SETTLE and RECOVER defaults."""
+    source = (Path(__file__).resolve().parents[2] / "rtl/sailclock_cal.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"parameter int (SETTLE|RECOVER)\s*=\s*(\d+)", source)}
+    if sorted(found) != ["RECOVER", "SETTLE"]:
+        raise RuntimeError("rtl/sailclock_cal.sv: SETTLE and RECOVER defaults not found")
+    longest = max(found.values())
+    return max(1, (longest - 1).bit_length()) if longest > 2 else 1
+
+
+COUNT_BITS = count_bits()
 
 # Registers as the stock synthesis names them
 REGISTERS = {

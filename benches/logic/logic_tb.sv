@@ -4,8 +4,8 @@
 
 module logic_tb;
 
-  localparam int  SETTLE          = 48;
-  localparam int  RECOVER         = 150;
+  localparam int  SETTLE          = 66;
+  localparam int  RECOVER         = 300;
   localparam real CLOCK_PERIOD    = 2.0;
   localparam real CAL_PERIOD      = 10.0;
   localparam int  FORCED_CYCLES   = 1000;
@@ -25,7 +25,7 @@ module logic_tb;
   int  failures = 0;
   real settled [0:15];
   real original_fall [0:15];
-  real model_offset;
+  real model_offset, model_tap_ratio;
   bit  verbose, reversed = 1'b0;
 
   int  cal_count = 0, strobes = 0, completions = 0;
@@ -76,8 +76,8 @@ module logic_tb;
   always @(posedge cmp_clk)
     if (verbose) begin
       #0.001;
-      $display("search: %9.1f ns  trim %b  sense %+8.3f mV  settled %+8.3f mV  threshold %+8.3f mV  out %b",
-               $realtime, trim, 1e3 * (macro.sense - macro.vmid), 1e3 * law(trim, reversed), 1e3 * macro.offset, cmp_out);
+      $display("search: %9.1f ns  trim %b  sense %+8.3f mV  settled %+8.3f mV  reference %+8.3f mV  out %b",
+               $realtime, trim, 1e3 * (macro.sense - macro.vmid), 1e3 * law(trim, reversed), 1e3 * reference(), cmp_out);
     end
 
   always @(trim_search)
@@ -164,20 +164,45 @@ module logic_tb;
     return falling ? settled[15 - code] : settled[code];
   endfunction
 
+  // Comparator's reference from vmid: the model's tap above vmid, plus its offset
+  function automatic real tap_above();
+    return (macro.tap_ratio - macro.vmid_ratio) * macro.vdd;
+  endfunction
+
+  function automatic real reference();
+    return tap_above() + macro.offset;
+  endfunction
+
+  task automatic set_reference(input real level);
+    macro.offset = level - tap_above();
+  endtask
+
   // Apply the search's rule to the settled tanks
   // A trial bit is kept unless the tank at the trial code is above the
-  // threshold. On a rising law the search truncates: it ends at the highest
-  // code whose tank is at or below the threshold, so a threshold 0.1 LSB above
-  // code k+1 must give k+1 and one 0.1 LSB below it must give k. On a falling
-  // law every decision steers the wrong way, to rail 15 when code 8 is at or
-  // below the threshold and to rail 0 when it is above.
-  function automatic int rule_code(input real threshold, input bit falling);
+  // reference. On a rising law the search ends at the highest code whose tank
+  // is at or below the reference, so a reference 0.1 LSB above code k+1 must
+  // give k+1 and one 0.1 LSB below it must give k. With the reference half a
+  // step above the target level this is the code nearest the target. On a
+  // falling law every decision steers the wrong way, to rail 15 when code 8 is
+  // at or below the reference and to rail 0 when it is above.
+  function automatic int rule_code(input real level, input bit falling);
     int code;
     code = 0;
     for (int position = 3; position >= 0; position--) begin
       code = code | (1 << position);
-      if (law(code, falling) > threshold) code = code & ~(1 << position);
+      if (law(code, falling) > level) code = code & ~(1 << position);
     end
+    return code;
+  endfunction
+
+  // Code whose settled tank is nearest the target, on the rising law
+  function automatic int nearest_code(input real target);
+    int code;
+    code = 0;
+    for (int index = 1; index < 16; index++)
+      if ((settled[index] > target ? settled[index] - target : target - settled[index])
+          < (settled[code] > target ? settled[code] - target : target - settled[code]))
+        code = index;
     return code;
   endfunction
 
@@ -196,12 +221,14 @@ module logic_tb;
   initial begin
     int  code, held, expected, wait_cycles, strobes_before;
     bit  finished;
-    real threshold, average, release_time, error_pct, smallest_step;
+    real level, target, step, average, release_time, error_pct, smallest_step;
+    string residue_text, rounding_text, beyond_text;
     logic [3:0] trial_before, trim_reset, trim_late, trim_pd, trim_release;
     logic done_reset, done_late, cmp_clk_reset, cmp_clk_late;
 
     verbose = $test$plusargs("verbose");
     #1 model_offset = macro.offset;
+    model_tap_ratio = macro.tap_ratio;
 
     // Power on with pd held, then release
     #99 rst_n = 1'b1;
@@ -223,28 +250,67 @@ module logic_tb;
     check("trim law", smallest_step > 0.0, "every step up in code to raise the tank",
           $sformatf("smallest step %+.3f mV", 1e3 * smallest_step));
 
-    // Search 0.1 LSB either side of each boundary
+    // Search with the reference 0.1 LSB either side of each boundary
     // The LSB is the step between the boundary's own two codes, because the
     // law is not linear.
-    $display("logic: searching with the threshold 0.1 LSB either side of each code boundary");
+    $display("logic: searching with the reference 0.1 LSB either side of each code boundary");
     for (int boundary = 0; boundary < 15; boundary++)
       for (int side = 1; side >= -1; side -= 2) begin
-        threshold = settled[boundary + 1] + side * MARGIN_LSB * (settled[boundary + 1] - settled[boundary]);
-        macro.offset = threshold;
-        expected = rule_code(threshold, 1'b0);
+        level = settled[boundary + 1] + side * MARGIN_LSB * (settled[boundary + 1] - settled[boundary]);
+        set_reference(level);
+        expected = rule_code(level, 1'b0);
         reset_and_park();
         run_search(code, finished);
-        check($sformatf("boundary %0d/%0d, threshold 0.1 LSB %s code %0d", boundary, boundary + 1,
+        check($sformatf("boundary %0d/%0d, reference 0.1 LSB %s code %0d", boundary, boundary + 1,
                         side > 0 ? "above" : "below", boundary + 1),
               finished && code == expected, $sformatf("code %0d", expected), code_text(code, finished));
       end
 
-    // Set the threshold 0.1 LSB below code 8
+    // Round a residue 0.1 LSB either side of half a step at each boundary
+    // The tap is moved to half of this boundary's own step, because the law's
+    // steps are not equal and only there does the model round exactly. The
+    // target is the offset, and the search must end at the nearest code.
+    $display("logic: rounding a residue 0.1 LSB either side of half a step above each code");
+    for (int boundary = 0; boundary < 15; boundary++)
+      for (int side = -1; side <= 1; side += 2) begin
+        step = settled[boundary + 1] - settled[boundary];
+        macro.tap_ratio = macro.vmid_ratio + step / 2.0 / macro.vdd;
+        target = settled[boundary] + (0.5 + side * MARGIN_LSB) * step;
+        macro.offset = target;
+        expected = nearest_code(target);
+        residue_text  = (side > 0) ? "over" : "under";
+        rounding_text = (side > 0) ? "up" : "down";
+        reset_and_park();
+        run_search(code, finished);
+        check($sformatf("boundary %0d/%0d, residue 0.1 LSB %s half a step, rounds %s", boundary, boundary + 1,
+                        residue_text, rounding_text),
+              finished && code == expected && expected == boundary + (side > 0),
+              $sformatf("code %0d", boundary + (side > 0)), code_text(code, finished));
+      end
+    macro.tap_ratio = model_tap_ratio;
+
+    // Target a step beyond either end code, at the model's own tap
+    // The search must stay at the end code, and never wrap from 15 to 0.
+    $display("logic: targets a step beyond either end code");
+    for (int side = -1; side <= 1; side += 2) begin
+      if (side < 0) target = settled[0] - (settled[1] - settled[0]);
+      else          target = settled[15] + (settled[15] - settled[14]);
+      macro.offset = target;
+      expected = (side < 0) ? 0 : 15;
+      beyond_text = (side < 0) ? "below" : "above";
+      reset_and_park();
+      run_search(code, finished);
+      check($sformatf("target a step %s code %0d", beyond_text, expected),
+            finished && code == expected && rule_code(reference(), 1'b0) == expected,
+            $sformatf("code %0d", expected), code_text(code, finished));
+    end
+
+    // Set the reference 0.1 LSB below code 8, at the model's own tap
     // A vmid still recovering from pd flips the first decision there, so the
     // pd cases below fail if a search skips the recovery count.
-    threshold = settled[8] - MARGIN_LSB * (settled[8] - settled[7]);
-    macro.offset = threshold;
-    expected = rule_code(threshold, 1'b0);
+    level = settled[8] - MARGIN_LSB * (settled[8] - settled[7]);
+    set_reference(level);
+    expected = rule_code(level, 1'b0);
 
     // Pulse pd in the last cycle of the MSB's wait
     // The clean search before it gives the cycles from start to the first
@@ -343,7 +409,7 @@ module logic_tb;
     for (int index = 0; index < 16; index++) macro.window_fall[index] = original_fall[15 - index];
     reversed = 1'b1;
     macro.offset = model_offset;
-    expected = rule_code(model_offset, reversed);
+    expected = rule_code(reference(), reversed);
     reset_and_park();
     run_search(code, finished);
     check("falling trim law, code", finished && code == expected && (expected == 0 || expected == 15),

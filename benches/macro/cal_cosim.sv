@@ -6,8 +6,8 @@
 // lists: inputs are cal_clk, rst_n, start, pd, cmp_out and outputs are
 // trim[3] down to trim[0], cmp_clk, done.
 module cal_cosim #(
-  parameter int SETTLE  = 48,
-  parameter int RECOVER = 150
+  parameter int SETTLE  = 66,
+  parameter int RECOVER = 300
 ) (
   input  wire [4:0] inputs,
   output wire [5:0] outputs

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """sailclock macro bench."""
+import math
 import os
 import re
 import subprocess
@@ -14,14 +15,32 @@ from sailclock import measure  # noqa: E402
 PERIOD = 2e-9
 GROUPS = measure.GROUPS
 PROBE_SLOPE = 0.8e9
-TAU_RECORD = 400e-9
 DOWN_SETTLE = 30e-9
 DOWN_RECORD = 40e-9
 CAL_PERIOD = 10e-9
 MEASURED_CYCLES = 20
-SETTLING = 280e-9
-SETTLE = 48
-RECOVER = 150
+RECOVER = 300
+
+# The logic's sources (cal_clk, rst_n, start, the code's load and done) sit 0.25 ns off clk_in's edges.
+# When an edge of cal_clk fell on an edge of clk_in, the two breakpoints, reached by different sums,
+# lay a rounding error apart, and ngspice cut its step below the resolution of the time: 'Timestep
+# too small' at 2.065 us in the search deck at tt_m40C_1v62 and tt_100C_1v98, where both clocks
+# rise (doc/failures.rst). The node that ngspice named (vpd#branch) is not the cause.
+LOGIC_OFFSET = 0.25e-9
+
+# Tank step deck
+# The code loads at 2 to 3.1 ns and the pulse generator starts from its operating point, so the
+# tank is held until the clk_in rise that follows ten more cycles. After the release the tank
+# first charges the filter's capacitor, so the fit starts three filter time constants later
+# and reads the slow mode that the search waits for.
+STEP_SIZE = 0.03
+STEP_RELEASE = 25e-9 + LOGIC_OFFSET
+FILTER_TAUS = 3
+# The record must leave at least four of the corner's time constants after the fit's start,
+# so that the fit reaches the small-signal tail. 800 ns leaves four of 175 ns, the longest
+# that any cut of the tank has shown.
+STEP_RECORD = 800e-9
+FIT_TAUS = 4
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -40,6 +59,9 @@ def header():
     # The levels above the leaf cells are not listed in the configuration, so they come in here
     lines += [f'.include "{ROOT}/cells/sailclock.spice"']
     lines += [f'.include "{pdk}/{KIT_CELLS}"']
+    # The power-down deck's operating point needs more than the default 100 iterations with the
+    # comparator on the divider's tap
+    lines += [".option itl1=500"]
     return "\n".join(lines) + "\n"
 
 
@@ -51,6 +73,12 @@ def supply(name, node):
 def clock(name, node, start):
     return (f"Vclk_{name} clk_{name}_src 0 pulse(0 {{vdd}} {start} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})\n"
             f"Rclk_{name} clk_{name}_src {node} 50\n")
+
+
+def cal_clock(start):
+    """cal_clk, its first rise LOGIC_OFFSET after start, which lies on clk_in's grid."""
+    return (f"Vcal cal_clk 0 pulse(0 {{vdd}} {start + LOGIC_OFFSET:.12g} 100p 100p {CAL_PERIOD / 2 - 100e-12:g} "
+            f"{CAL_PERIOD:g})\n")
 
 
 def spine(name, near):
@@ -84,7 +112,8 @@ KIT_PORTS = {
 
 def run_spice(folder, name, deck):
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    # One thread a run: CI runs several benches side by side on its cores
+    path.write_text(deck.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1))
     log(f"running {path.name}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -115,7 +144,8 @@ def search(node):
 
 def held(code, node):
     """The code held in four kit flip-flops on node, loaded once at 2 ns."""
-    text = "Vload load 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)\n"
+    load, off = 2e-9 + LOGIC_OFFSET, 3e-9 + LOGIC_OFFSET
+    text = f"Vload load 0 pwl(0 0 {load:g} 0 {load + 1e-10:g} {{vdd}} {off:g} {{vdd}} {off + 1e-10:g} 0)\n"
     for bit in range(4):
         level = node if code >> bit & 1 else "0"
         text += kit("dfrtp_1", f"hold{bit}", {"CLK": "load", "D": level, "RESET_B": node, "Q": f"trim{bit}"}, node)
@@ -131,6 +161,34 @@ def record(name, columns):
 def search_waits(settle):
     """cal_clk cycles the search waits before each bit's strobe, most significant first."""
     return [settle, (17 * settle + 19) // 20, (7 * settle + 9) // 10, (11 * settle + 19) // 20]
+
+
+def settle_cycles(tau, filter_tau):
+    """Fewest cycles for the most significant bit's wait that let every bit's step settle."""
+    # A code step of 2^bit LSB moves the tank's balance, the tank follows with tau and the
+    # comparator sees it through the filter, so the residue behind the filter is the step
+    # response of the two poles. Each wait loses up to one clk_in period before the new code
+    # reaches the tank, because the trim acts from the next falling window.
+    def residue(time):
+        if math.isclose(tau, filter_tau):
+            return (1 + time / tau) * math.exp(-time / tau)
+        return (tau * math.exp(-time / tau) - filter_tau * math.exp(-time / filter_tau)) / (tau - filter_tau)
+
+    settle = 1
+    while any(2 ** bit * residue(wait * CAL_PERIOD - PERIOD) > SETTLED_LSB
+              for bit, wait in zip((3, 2, 1, 0), search_waits(settle))):
+        settle += 1
+    return settle
+
+
+# Search waits and the settling before the measured window, from the slowest corner
+# The step deck gave 143.9 ns at ss_m40C_1v62 (code 11), where the filter's is 24.1 ns.
+# Each corner prints the waits that its own figures need (settle_needed).
+SETTLED_LSB = 0.1
+SLOWEST_TAU = 143.9e-9
+SLOWEST_FILTER_TAU = 24.1e-9
+SETTLE = settle_cycles(SLOWEST_TAU, SLOWEST_FILTER_TAU)
+SETTLING = math.ceil(3 * SLOWEST_TAU / PERIOD) * PERIOD
 
 
 def compile_search(folder, settle):
@@ -154,6 +212,10 @@ WAKE_COLUMNS = {
     "clk_mac": "v(clk_mac)", "out_mac": "v(mac_far)", "isup_mac": "-i(vsup_mac)", "vdd_mac": "v(vdd_mac)",
     "tank": "v(xmac.tank)", **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
 }
+STEP_COLUMNS = {
+    "clk_mac": "v(clk_mac)", "out_near": "v(mac_out)", "tank": "v(xmac.tank)", "sense": "v(xmac.tank_sense)",
+    "win_r": "v(xmac.win_r)", "win_fb": "v(xmac.win_fb)", "ihold": "i(vhold)",
+}
 
 
 def calibrate_deck(vdd, end, save_from, code=None, tank=None):
@@ -174,14 +236,17 @@ def calibrate_deck(vdd, end, save_from, code=None, tank=None):
 
     if code is None:
         # Search logic in Icarus, bridged through kit buffers on its own supply
-        text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
-        text += "Vrst rst_n 0 pwl(0 0 12n 0 12.1n {vdd})\nVstart start 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0)\n"
+        text += cal_clock(5e-9)
+        rst, start = 12e-9 + LOGIC_OFFSET, 22e-9 + LOGIC_OFFSET
+        text += f"Vrst rst_n 0 pwl(0 0 {rst:g} 0 {rst + 1e-10:g} {{vdd}})\n"
+        text += f"Vstart start 0 pwl(0 0 {start:g} 0 {start + 1e-10:g} {{vdd}} {start + 30e-9:g} {{vdd}} {start + 30.1e-9:g} 0)\n"
         text += search("vdd_log")
         tank = vdd / 2
     else:
         # Code found by the model, held on the logic supply, and the comparator left unclocked
         text += held(code, "vdd_log") + kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_log")
-        text += "Rcmp cmp_clk 0 1k\nVdone done 0 pwl(0 0 3n 0 3.1n {vdd})\n"
+        done = 3e-9 + LOGIC_OFFSET
+        text += f"Rcmp cmp_clk 0 1k\nVdone done 0 pwl(0 0 {done:g} 0 {done + 1e-10:g} {{vdd}})\n"
 
     # Start with the tank and its sense at the given level
     text += f".ic v(xmac.tank)={tank} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={tank}\n"
@@ -216,7 +281,7 @@ def wake_deck(vdd, code, tank, pd_start, release, end, name, gates=None, step=10
     text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
     text += macro("vdd_mac") + spine("mac", "mac_out")
     text += kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
-    text += f"Vcal cal_clk 0 pulse(0 {{vdd}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12} {CAL_PERIOD})\n"
+    text += cal_clock(5e-9)
 
     if gates is not None:
         # Search as the stock flow synthesises it, on the macro supply, started as after a finished search
@@ -257,6 +322,36 @@ echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3
     return text
 
 
+def step_deck(vdd, code, level, release, end):
+    """The found code held, and the tank held at level by a stiff source until release."""
+    text = f"sailclock tank step\n{header()}"
+    text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
+    text += macro("vdd_mac") + spine("mac", "mac_out")
+    text += held(code, "vdd_mac") + kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
+    text += "Rcmp cmp_clk 0 1k\nVpd pd_src 0 0\nRpd pd_src pd_in 50\n"
+    text += kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_mac")
+
+    # Bench switch from a stiff source onto the tank, opened at release
+    text += f"Vhold hold 0 {level}\nShold hold xmac.tank hold_on 0 tank_hold\n"
+    text += f"Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 50e-12} 0)\n"
+    text += ".model tank_hold sw(vt=0.5 vh=0.2 ron=0.1 roff=1e12)\n"
+    text += ".save " + " ".join(STEP_COLUMNS.values()) + " v(trim0) v(trim1) v(trim2) v(trim3)\n"
+    text += f"""
+.tran 10p {end}
+.control
+run
+meas tran held0 find v(trim0) at={end - 1e-10}
+meas tran held1 find v(trim1) at={end - 1e-10}
+meas tran held2 find v(trim2) at={end - 1e-10}
+meas tran held3 find v(trim3) at={end - 1e-10}
+echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3
+{record('step', STEP_COLUMNS)}echo RESULT finished=1
+.endc
+.end
+"""
+    return text
+
+
 def held_code(found, vdd, code, name):
     """Check that a deck ended with the trim pins at code."""
     levels = [found[f"held{bit}"] for bit in range(4)]
@@ -265,6 +360,30 @@ def held_code(found, vdd, code, name):
     held = sum((level > vdd / 2) << bit for bit, level in enumerate(levels))
     if held != code:
         raise BenchError(f"{name}: the trim pins ended at code {held}, not {code}")
+
+
+def tank_tau(folder, vdd, code, calibrated, filter_tau):
+    """Time constant of the tank's return to its balance after a step above its calibrated level."""
+    level = calibrated + STEP_SIZE * vdd
+    end = STEP_RELEASE + STEP_RECORD
+    held_code(run_spice(folder, "step", step_deck(vdd, code, level, STEP_RELEASE, end)), vdd, code, "step")
+    record = measure.load(folder / "step.txt")
+    start = STEP_RELEASE + max(1, math.ceil(FILTER_TAUS * filter_tau / PERIOD)) * PERIOD
+    tau = measure.tank_time_constant(record["time"], record["tank"], start, PERIOD)
+    if tau is None:
+        raise BenchError("the tank's time constant could not be fitted from the step deck")
+    log(f"tank time constant {tau * 1e9:.1f} ns, fitted from {start * 1e9:.0f} ns to {end * 1e9:.0f} ns")
+    if end - start < FIT_TAUS * tau:
+        raise BenchError(f"the step deck's fit window is shorter than {FIT_TAUS} time constants of {tau * 1e9:.1f} ns")
+    return tau
+
+
+def settling_figures(tau, filter_tau, settle):
+    """The waits that this corner's time constants need, against those the bench runs."""
+    needed = settle_cycles(tau, filter_tau)
+    log(f"this corner needs SETTLE = {needed}, the bench runs {settle}")
+    return {"tank_tau_ns": tau * 1e9, "filter_tau_ns": filter_tau * 1e9, "settle_needed": needed,
+            "settle_margin": settle - needed, "settling_taus": SETTLING / tau}
 
 
 def figures(text):
@@ -288,7 +407,8 @@ def main():
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     parameters = model_folder / "sailclock_params.svh"
-    behavioural.write_parameters(behavioural.characterise_blocks(model_folder, vdd), vdd, parameters)
+    characterised = behavioural.characterise_blocks(model_folder, vdd)
+    behavioural.write_parameters(characterised, vdd, parameters)
 
     if full_search:
         # Calibrate on transistors, settle at least three tank time constants, measure 20 cycles
@@ -355,15 +475,9 @@ def main():
     sleep = dict(wakes[0])
     sleep.update(down)
 
-    # Fit the tank's time constant from a step of 3% of VDD above its calibrated level, at the found code
-    step = active["tank_v"] + 0.03 * vdd
-    held_code(run_spice(folder, "tau", wake_deck(vdd, code, step, None, 0.0, TAU_RECORD, "tau")), vdd, code, "tau")
-    record = measure.load(folder / "tau.txt")
-    tau = measure.tank_time_constant(record["time"], record["tank"], 2 * PERIOD, PERIOD)
-    if tau is None:
-        raise BenchError("the tank's time constant could not be fitted from the step deck")
-    log(f"tank time constant {tau * 1e9:.1f} ns")
-    sleep["tank_tau_ns"] = tau * 1e9
+    # Fit the tank's time constant from a step above its calibrated level, at the found code
+    tau = tank_tau(folder, vdd, code, active["tank_v"], characterised["tau_filter"])
+    sleep.update(settling_figures(tau, characterised["tau_filter"], settle))
     sleep["wake_ns"] = max(figures["wake_ns"] for figures in wakes)
     sleep["wake_ok"] = min(figures["wake_ok"] for figures in wakes)
     for index, figures in enumerate(wakes):

@@ -54,9 +54,8 @@ def deck(vdd, release, end):
 
     # Search logic in Icarus, bridged through kit buffers on the macro supply
     # cal_clk starts shortly before the release to keep its edges out of the long pd phase.
-    cal_start = release - CAL_LEAD
-    text += f"Vcal cal_clk 0 pulse(0 {{vdd}} {cal_start} 100p 100p {macro.CAL_PERIOD / 2 - 100e-12} {macro.CAL_PERIOD})\n"
-    start = release + START_DELAY
+    text += macro.cal_clock(release - CAL_LEAD)
+    start = release + START_DELAY + macro.LOGIC_OFFSET
     text += f"Vrst rst_n 0 pwl(0 0 {RESET} 0 {RESET + 0.1e-9} {{vdd}})\n"
     text += f"Vstart start 0 pwl(0 0 {start} 0 {start + 0.1e-9} {{vdd}} {start + START_WIDTH} {{vdd}} {start + START_WIDTH + 0.1e-9} 0)\n"
     text += macro.search("vdd_mac")

@@ -34,7 +34,8 @@ def log(text):
 def run_deck(folder, name, text):
     """Run one deck, and return its RESULT lines and measures as figures."""
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    # One thread a run: CI runs several benches side by side on its cores
+    path.write_text(text.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1))
     log(f"running {path.name}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
@@ -172,7 +173,7 @@ run
 def offset_deck(centre):
     """The comparator offset bench, read from its own deck, with its ramp centred on centre volts.
 
-    The centre is the divider's level from the passive deck, so that a divider
+    The centre is the tap's level from the passive deck, so that a divider
     far from mid-rail still gives the comparator a trip to find.
     """
     lines = (ROOT / "benches/blocks/comparator_offset.sp").read_text().splitlines()
@@ -188,7 +189,7 @@ def passive_deck():
     text += "Vsup vdd 0 {vdd}\n"
 
     # Divider, and a second one with 1 uA stepped into vmid for its Thevenin resistance and capacitance
-    text += "Xdivider vmid vdd 0 divider\nXloaded vmid_loaded vdd 0 divider\n"
+    text += "Xdivider vmid vtap vdd 0 divider\nXloaded vmid_loaded vtap_loaded vdd 0 divider\n"
     text += f"Iinject 0 vmid_loaded pwl(0 0 10n 0 10.01n {INJECTED:g})\n"
 
     # Filter step of 10 mV
@@ -211,6 +212,7 @@ def passive_deck():
 .control
 run
 meas tran vmid_level avg v(vmid) from=1n to=9n
+meas tran tap_level avg v(vtap) from=1n to=9n
 meas tran loaded_start find v(vmid_loaded) at=9n
 meas tran loaded_end find v(vmid_loaded) at=3u
 let settled = loaded_start + 0.632 * (loaded_end - loaded_start)
@@ -222,7 +224,7 @@ meas tran current_leak avg i(vtank) from=60n to=80n
 meas tran probe_current find i(vprobe) at=50.5n
 meas tran probe_out_current find i(vprobe_out) at=60.5n
 echo RESULT probe_current=$&probe_current probe_out_current=$&probe_out_current
-echo RESULT vmid_level=$&vmid_level loaded_start=$&loaded_start loaded_end=$&loaded_end loaded_time=$&loaded_time
+echo RESULT vmid_level=$&vmid_level tap_level=$&tap_level loaded_start=$&loaded_start loaded_end=$&loaded_end loaded_time=$&loaded_time
 echo RESULT filter_time=$&filter_time current_high=$&current_high current_low=$&current_low current_leak=$&current_leak
 .endc
 .end
@@ -301,13 +303,14 @@ def characterise_blocks(folder, vdd):
     run_deck(folder, "edges", edge_deck(vdd, periods))
     figures = edge_figures(folder, vdd, passive)
 
-    found = run_deck(folder, "offset", offset_deck(passive["vmid_level"]))
+    found = run_deck(folder, "offset", offset_deck(passive["tap_level"]))
     if "offset_mv" not in found:
         raise bench.BenchError("the offset deck printed no offset_mv")
     figures["offset"] = found["offset_mv"] * 1e-3
 
     r_thevenin = (passive["loaded_end"] - passive["loaded_start"]) / INJECTED
     figures["vmid_ratio"] = passive["vmid_level"] / vdd
+    figures["tap_ratio"] = passive["tap_level"] / vdd
     figures["r_thevenin"] = r_thevenin
     figures["c_mid"] = (passive["loaded_time"] - 10e-9) / r_thevenin
     figures["tau_filter"] = passive["filter_time"] - 10e-9
@@ -343,6 +346,7 @@ def write_parameters(figures, vdd, path):
         f"e_network = {energies['network']:.6e};",
         f"e_reference = {energies['reference']:.6e};",
         f"vmid_ratio = {figures['vmid_ratio']:.6g};",
+        f"tap_ratio = {figures['tap_ratio']:.6g};",
         f"r_thevenin = {figures['r_thevenin']:.6g};",
         f"c_mid = {figures['c_mid']:.6e};",
         f"r_precharge = {figures['r_precharge']:.6g};",
@@ -375,7 +379,8 @@ def run_model(folder, parameters, arguments=()):
         if not re.match(r"^\w+ = \S+$", line):
             print(line, flush=True)
     figures = bench.figures(done.stdout)
-    for name in ("tank_error_pct", "tank_untrimmed_pct", "trim_code", "saving_model_pct", "tank_settled_v"):
+    for name in ("tank_error_pct", "tank_untrimmed_pct", "trim_code", "saving_model_pct", "tank_settled_v",
+                 "tank_step_pct", "ripple_pct"):
         if name not in figures:
             raise bench.BenchError(f"the model printed no {name}")
     return figures
@@ -388,6 +393,7 @@ def characterised_figures(figures):
         "c_tank_pf": figures["c_tank"] * 1e12, "c_load_pf": figures["c_load"] * 1e12,
         "window_rise_ps": figures["window_rise"] * 1e12,
         "offset_mv": figures["offset"] * 1e3, "vmid_pct": 100 * figures["vmid_ratio"],
+        "tap_pct": 100 * figures["tap_ratio"], "tap_above_pct": 100 * (figures["tap_ratio"] - figures["vmid_ratio"]),
         "r_thevenin_kohm": figures["r_thevenin"] * 1e-3, "c_mid_pf": figures["c_mid"] * 1e12,
         "tau_filter_ns": figures["tau_filter"] * 1e9, "r_precharge_kohm": figures["r_precharge"] * 1e-3,
         "leak_na": figures["i_leak"] * 1e9, "buffer_spread_pj": figures["buffer_spread"] * 1e12,
@@ -395,6 +401,10 @@ def characterised_figures(figures):
     }
     for code in REPORTED_CODES:
         result[f"window_fall_code{code}_ps"] = figures["window_fall"][code] * 1e12
+    worst, mean, ratio = characterise.window_steps(figures["window_fall"])
+    result["window_step_worst_ps"] = worst * 1e12
+    result["window_step_mean_ps"] = mean * 1e12
+    result["window_step_ratio"] = ratio
     for index, level in enumerate(TANK_LEVELS):
         name = f"{round(100 * level)}pct"
         result[f"r_rise_{name}_ohm"] = figures["r_rise"][index]
@@ -407,6 +417,13 @@ def characterised_figures(figures):
     return result
 
 
+def stack_figures(figures, modelled, vdd):
+    """The tank's error stack after the search, in % of VDD."""
+    stack = characterise.error_stack(modelled["tank_step_pct"], 100 * (figures["tap_ratio"] - figures["vmid_ratio"]),
+                                     100 * figures["vmid_ratio"], 100 * figures["offset"] / vdd, modelled["ripple_pct"])
+    return {f"stack_{name}_pct": value for name, value in stack.items()}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -416,7 +433,9 @@ def main():
     parameters = folder / "sailclock_params.svh"
     write_parameters(figures, vdd, parameters)
     result = characterised_figures(figures)
-    result.update(run_model(folder, parameters))
+    modelled = run_model(folder, parameters)
+    result.update(modelled)
+    result.update(stack_figures(figures, modelled, vdd))
     bench.report(result)
     return 0
 

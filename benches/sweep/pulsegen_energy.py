@@ -9,12 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 GROUPS = {
-    "front gate": ("Xfront", "Xfront_buf", "Xlocal", "Xpd_inv", "Xfront_enable"),
-    "synchroniser": ("Xsync1", "Xsync2"),
-    "clock gate": ("Xgate_in", "Xgate_out", "Xgate_fb", "Xgate_loop", "Xgate", "Xclock"),
+    "front gate": ("Xfront", "Xfront_enable", "Xgate"),
+    "synchroniser": ("Xbusy", "Xsync_clock", "Xsync_clock_b", "Xsync1", "Xsync2"),
     "precharge control": ("Xpre_b", "Xpre"),
-    "delay line": tuple(f"Xline{tap}" for tap in range(1, 11)),
-    "trim chain": ("Xtrim0_inv", "Xtrim3_inv", "Xstart0", "Xstart1", "Xstart2", "Xstart3"),
+    "delay line": tuple(f"Xline{tap}" for tap in range(1, 10)),
+    "trim": ("XPs", *(f"XNs{index}" for index in range(1, 5)), *(f"Xpad{index}" for index in range(1, 6)), "Xstart",
+             *(f"Xbit{bit}_{device}" for bit in range(4) for device in ("n1", "p1", "n2", "p2")),
+             *(f"Xload{bit}_{k}" for bit in range(4) for k in range(1 << bit))),
     "commands": ("Xup_cmd", "Xdn_cmd", "Xopen_r", "Xopen_fb"),
 }
 
@@ -35,11 +36,11 @@ def split(cells):
         if inside and line.startswith(".ends"):
             inside = False
         if inside and line.startswith("X"):
-            instance = line.split()[0]
+            fields = line.split()
             for index, names in enumerate(GROUPS.values()):
-                if instance in names:
-                    line = line.replace(" vdd vss ", f" vdd_group{index} vss ", 1)
-                    placed.add(instance)
+                if fields[0] in names:
+                    line = " ".join(fields[:1] + [f"vdd_group{index}" if net == "vdd" else net for net in fields[1:]])
+                    placed.add(fields[0])
         lines.append(line)
     missing = {name for names in GROUPS.values() for name in names} - placed
     if missing:
@@ -68,6 +69,8 @@ def main():
     work = folder / "split"
     work.mkdir(parents=True)
     (work / "cells.spice").write_text(split((source / "cells.spice").read_text()))
+    # The kit's models need the settings that signoff gives its own runs
+    (work / ".spiceinit").write_text((folder / "bench/spice/.spiceinit").read_text())
     deck = (source / "run.sp").read_text()
     vdd = float(re.search(r"^\.param vdd=(\S+)", deck, re.M).group(1))
     measures = "".join(f"meas tran charge{index} integ i(v.xpulse.vmeter{index}) from=6.5n to=8.5n\n" for index in range(len(GROUPS)))

@@ -10,8 +10,8 @@ tank at mid-rail. A StrongARM comparator and a successive-approximation search
 set the trim, and precharge switches hold the tank at mid-rail in power-down.
 
 ```
- clk_in --> pulsegen (front gate, pd synchroniser, latch clock gate,
- pd     -->           delay line, 4 starved trim stages)+                           |
+ clk_in --> pulsegen (front NAND, pd synchroniser, gate NOR,      
+ pd     -->           delay line, binary-weighted trim)  +                           |
  trim[3:0] -->                                          +-- open_r, open_fb         |
                                                         +-- up_cmd, dn_cmd          |
                               driver_pre (tapered) <----+                           |
@@ -22,7 +22,8 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
                  | tank (20 x 1 pF cap_mim_m3_1)     precharge (pre, pre_b) tank to vmid   |
                  +--------------------------------------------------|-------------------+
  divider (res_high_po, 2 pF) -- vmid -------------------------------+
- tank -- filter (10 kOhm, 2 pF) --> comparator (StrongARM, cmp_clk) <-- vmid --> cmp_out
+                            \-- vtap (half a trim step above vmid, 2 pF)
+ tank -- filter (10 kOhm, 2 pF) --> comparator (StrongARM, cmp_clk) <-- vtap --> cmp_out
  cmp_out --> sailclock_cal (rtl/sailclock_cal.sv) --> trim[3:0], cmp_clk
 ```
 
