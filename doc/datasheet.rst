@@ -9,8 +9,14 @@ edge drew from it. A 4-bit trim of the falling window sets the tank's balance,
 and a successive-approximation search against a StrongARM comparator chooses
 the code.
 
-Every figure here names its run. "The clean CI run" is ``.ci/run`` on a clean
-clone of commit 6c922b1, which runs ``signoff run signoff/sailclock.toml``.
+Every figure here names its run. The pulse generator, its trim and the search
+were rebuilt after the release; the sections "Modes" and "Edge sequence" give
+the figures of this version, each with its run. "This CI run" is ``.ci/run`` on
+a clean clone of commit 1a7dc64, which did not finish green: its macro bench at
+tt_27C_1v80 ran past its time-out (``signoff/pending``, ci-time). "The clean CI
+run" is the release's, on a clean clone of commit 6c922b1; figures from it
+describe the release's pulse generator and are marked so where they stand.
+Both run ``signoff run signoff/sailclock.toml``.
 Its macro bench (``benches/macro/macro.py``, or ``make typ`` for the typical
 corner) and model bench (``benches/model/model.py``) simulate the drawn core as
 Magic extracts it (capacitance only) and the other blocks as schematics with
@@ -79,7 +85,7 @@ Modes
 | Power-on    | high | rst_n low, code 8             | low             | charged from 0 V to vmid by   |
 |             |      |                               |                 | the precharge                 |
 +-------------+------+-------------------------------+-----------------+-------------------------------+
-| Calibration | low  | one search, 2.2 us            | follows clk_in  | follows each trial code       |
+| Calibration | low  | one search, 2.3 us            | follows clk_in  | follows each trial code       |
 +-------------+------+-------------------------------+-----------------+-------------------------------+
 | Active      | low  | idle, code held, clocks gated | follows clk_in  | balanced near mid-rail by the |
 |             |      |                               |                 | code                          |
@@ -100,12 +106,12 @@ wait out the rest of the count before you start a search.
 
 For each bit from the most significant one, the search sets the trial bit,
 waits, strobes the comparator once and keeps the bit, or clears it when the
-filtered tank is above the comparator's reference. The waits are 66, 57, 47
-and 37 cycles of cal_clk (SETTLE = 66, then 0.85, 0.7 and 0.55 of it), so that
+filtered tank is above the comparator's reference. The waits are 70, 60, 49
+and 39 cycles of cal_clk (SETTLE = 70, then 0.85, 0.7 and 0.55 of it), so that
 a step of 2^bit LSB settles to 0.1 LSB behind the filter with the slowest tank
-time constant measured, 143.9 ns at ss_m40C_1v62 (macro bench's step deck on
-the previous trim stage; the macro bench prints each corner's time constant
-and the SETTLE it needs, see Results). A search therefore takes 2.2 us.
+time constant measured, 152.6 ns at ss_m40C_1v62 (macro bench's step deck,
+this CI run; the bench prints each corner's time constant and the SETTLE that
+it needs, see Results). A search therefore takes 2.3 us.
 
 The search rounds. The comparator reads a tap of the divider 0.625% of VDD
 above vmid, half of a trim step, with its own 2 pF against the strobe's
@@ -153,7 +159,7 @@ win_fb are active low):
 Each command is a NAND in the pulse generator. The pull-up turns on through a
 NAND from tap 8 and two inverters, the pull-down through a NAND from tap 9 and
 three inverters, so that the two turn-ons pass the same kind of gate and the
-duty stays within 48.4 to 50.0% at every code. The rising window opens from
+duty stays within 48.2 to 50.5% at every code and four corners. The rising window opens from
 tap 8 through one inverter, one stage ahead of the pull-up. Each window closes
 on a node of the gate driver that turns its half on (``up_shut`` after the
 pull-up driver's first stage, ``dn_shut`` after the pull-down driver's second),
@@ -170,97 +176,119 @@ the weights are 1:2:4:8 at every corner, and code 15 opens the falling window
 earliest. The page "Trim table" (``doc/trim.rst``) gives the window at every
 code at the four corners and the four range crossings.
 
+The range was sized from 30 mismatch samples of the model bench at
+tt_27C_1v80 and at ss_m40C_1v62, run once outside CI (``signoff sim
+signoff/sailclock.toml model --corner tt_27C_1v80,ss_m40C_1v62 --samples 30``,
+schematic blocks, extracted core; the page "Trim range against mismatch").
+The searches found codes 7 to 13 at tt_27C_1v80 (mean 9.8, deviation 1.9
+codes) and 0 to 15 at ss_m40C_1v62 (mean 9.2, deviation 3.3 codes), where one
+sample ended at each end code. Every one of the 60 samples left the tank
+within 1.14% of VDD of mid-rail. With three always-on loads, five of the 30
+samples at ss_m40C_1v62 had ended at code 0 (worst tank +3.2%), and two more
+loads centred the range.
+
 Measured by the pulse generator bench (``make trim``, schematic pulse
 generator and pre-driver, extracted core):
 
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
-+====================================+=============+=============+=============+=============+
-| Rising: gap, lead, overlap (ps)    | 102, 69, 181| 171, 81, 285| 163, 102,   | 73, 64, 132 |
-|                                    |             |             | 267         |             |
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Falling window at code 0, 8, 15    | 199, 283,   | 306, 416,   | 229, 366,   | 154, 220,   |
-| (ps)                               | 357         | 520         | 486         | 278         |
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Falling lead at code 0, 8, 15 (ps) | 40, 117, 189| 62, 162, 264| 10, 127, 245| 32, 92, 149 |
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Falling overlap at code 8 (ps)     | 166         | 253         | 238         | 128         |
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Falling gap at code 15 (ps)        | 61          | 122         | 143         | 38          |
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Slew rise / fall at code 8 (ps)    | 150 / 133   | 195 / 149   | 189 / 174   | 135 / 135   |
-+------------------------------------+-------------+-------------+-------------+-------------+
-| Duty over codes 0 to 15            | 49.4 to     | 49.2 to     | 48.4 to     | 49.4 to     |
-|                                    | 50.0%       | 49.8%       | 49.6%       | 50.0%       |
-+------------------------------------+-------------+-------------+-------------+-------------+
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Figure                               | tt_27C_1v80   | ss_m40C_1v62  | ss_100C_1v62  | ff_100C_1v98  |
++======================================+===============+===============+===============+===============+
+| Rising: gap, lead, overlap (ps)      | 102, 69, 181  | 171, 81, 285  | 163, 102, 267 | 73, 64, 132   |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Falling window at code 0, 8, 15 (ps) | 198, 263, 320 | 376, 438, 506 | 287, 373, 457 | 131, 189, 238 |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Falling lead at code 0, 8, 15 (ps)   | 39, 97, 153   | 124, 183, 250 | 56, 134, 217  | 14, 63, 109   |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Falling overlap at code 8 (ps)       | 165           | 255           | 238           | 126           |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Falling gap at code 15 (ps)          | 97            | 136           | 171           | 78            |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Window step, least and most (ps)     | 8.1, 8.4      | 6.7, 10.3     | 10.2, 12.7    | 6.9, 7.7      |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Slew rise / fall at code 8 (ps)      | 151 / 130     | 195 / 151     | 189 / 175     | 135 / 131     |
++--------------------------------------+---------------+---------------+---------------+---------------+
+| Duty over codes 0 to 15              | 49.4 to 50.0% | 50.2 to 50.5% | 48.2 to 49.2% | 49.2 to 49.7% |
++--------------------------------------+---------------+---------------+---------------+---------------+
 
 The gap is the time from the opposing half's turn-off to the switch's opening,
 the lead from the switch's opening to the last stage's turn-on, and the overlap
 from that turn-on to the switch's close, each at the gates' mid-rail. The
 falling window's lead grows with the code, and at code 0 the window opens
-just before the pull-down turns on. Note that the falling slew grows at the
-top codes (235 ps at code 15, ss_100C_1v62), where the share alone carries the
-output past 90%; the searched codes lie between 5 and 10.
+just before the pull-down turns on. The falling slew grows with the code,
+to 204 ps at code 15 at ss_100C_1v62, where the share alone carries the
+output past 90%. At code 0, ss_m40C_1v62, the trimmed start crosses mid-rail
+762 ps after the falling edge of clk_in, 238 ps before the next edge. The
+page "Trim table" adds the four range crossings, where every code is live and
+the window grows with the code as well.
 
 Results
 -------
 
-From ``signoff run signoff/sailclock.toml`` in the clean run of ``.ci/run``
-(macro bench, extracted core). The search ran on transistors at tt_27C_1v80
-and on the model at the other corners, whose code the transistor deck then
-held:
+From this CI run (``signoff run signoff/sailclock.toml``, macro bench,
+extracted core) at ss_m40C_1v62, ss_100C_1v62 and ff_100C_1v98, where the
+model's search chose the code that the transistor deck then held. At
+tt_27C_1v80 the bench's transistor search deck ran past its time-out, and (1)
+marks figures from the held-code deck at code 6 run alone outside CI, on the
+design before two always-on loads were added (saving attempt 7); a dash marks a
+figure that run did not make.
 
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Figure                           | tt_27C_1v80  | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 |
-+==================================+==============+==============+==============+==============+
-| Energy a cycle, macro            | 7.01 pJ      | 5.44 pJ      | 5.67 pJ      | 8.62 pJ      |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| of which pulse generator         | 0.70 pJ      | 0.53 pJ      | 0.57 pJ      | 0.91 pJ      |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| of which pre-drivers             | 2.12 pJ      | 1.61 pJ      | 1.70 pJ      | 2.74 pJ      |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| of which core                    | 4.14 pJ      | 3.27 pJ      | 3.37 pJ      | 4.92 pJ      |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| of which sense blocks            | 0.01 pJ      | 0.01 pJ      | 0.01 pJ      | 0.02 pJ      |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Energy a cycle, reference        | 5.24 pJ      | 4.18 pJ      | 4.26 pJ      | 6.61 pJ      |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Saving                           | -33.6%       | -30.3%       | -33.2%       | -30.4%       |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Slew rise / fall                 | 147 / 139 ps | 195 / 173 ps | 181 / 185 ps | 127 / 140 ps |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Duty at the far end              | 50.9%        | 52.3%        | 49.8%        | 50.3%        |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Trim code found                  | 7            | 12           | 6            | 9            |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Tank from mid-rail               | -2.5%        | -0.5%        | -1.5%        | -0.2%        |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Tank capacitance with wiring     | 20.97 pF     | 23.46 pF     | 23.46 pF     | 18.62 pF     |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Charge pushed back a cycle       | 58 fC        | 43 fC        | 42 fC        | 16 fC        |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Overshoot at the far end         | 69 mV        | 47 mV        | 55 mV        | 84 mV        |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Wake-up, three release phases    | 4.8, 6.2,    | 5.1, 6.5,    | 5.1, 6.5,    | 4.6, 4.0,    |
-|                                  | 5.4 ns       | 5.7 ns       | 5.7 ns       | 5.2 ns       |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Tank time constant               | 57 ns        | 92 ns        | 66 ns        | 57 ns        |
-+----------------------------------+--------------+--------------+--------------+--------------+
-| Active power                     | 3.50 mW      | 2.72 mW      | 2.84 mW      | 4.31 mW      |
-+----------------------------------+--------------+--------------+--------------+--------------+
++----------------------------------+----------------+------------------+------------------+------------------+
+| Figure                           | tt_27C_1v80 (1)| ss_m40C_1v62     | ss_100C_1v62     | ff_100C_1v98     |
++==================================+================+==================+==================+==================+
+| Energy a cycle, macro            | 6.53 pJ        | 5.16 pJ          | 5.29 pJ          | 8.16 pJ          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| of which pulse generator         | 0.37 pJ        | 0.29 pJ          | 0.31 pJ          | 0.48 pJ          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| of which pre-drivers             | 2.03 pJ        | 1.54 pJ          | 1.63 pJ          | 2.67 pJ          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| of which core                    | 4.10 pJ        | 3.30 pJ          | 3.32 pJ          | 4.97 pJ          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| of which sense blocks            | 0.01 pJ        | 0.01 pJ          | 0.01 pJ          | 0.02 pJ          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Energy a cycle, reference        | 5.24 pJ        | 4.18 pJ          | 4.26 pJ          | 6.61 pJ          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Saving                           | -24.6%         | -23.7%           | -24.2%           | -23.6%           |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Slew rise / fall                 | 151 / 132 ps   | 195 / 153 ps     | 189 / 175 ps     | 136 / 133 ps     |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Duty at the far end              | 49.6%          | 50.3%            | 48.7%            | 49.4%            |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Trim code (model's search)       | 6 (held)       | 9                | 8                | 10               |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Tank from mid-rail               | -0.27%         | +0.73%           | -0.43%           | -0.69%           |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Tank capacitance with wiring     | -              | 23.46 pF         | 23.46 pF         | 18.62 pF         |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Charge pushed back a cycle       | -              | 27 fC            | 47 fC            | 63 fC            |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Overshoot at the far end         | -              | 48 mV            | 56 mV            | 82 mV            |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Wake-up, three release phases    | -              | 3.1, 4.5, 3.7 ns | 3.0, 4.4, 3.6 ns | 2.5, 3.9, 3.1 ns |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Power-down current               | -              | 4.20 uA          | 4.14 uA          | 8.58 uA          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Tank time constant               | -              | 152.6 ns         | 89.6 ns          | 56.8 ns          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| SETTLE needed (bench ran 66)     | -              | 70               | 43               | 28               |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Active power                     | 3.27 mW        | 2.58 mW          | 2.65 mW          | 4.08 mW          |
++----------------------------------+----------------+------------------+------------------+------------------+
+| Model's saving less transistors  | -              | -0.29 pp         | -0.24 pp         | -0.17 pp         |
++----------------------------------+----------------+------------------+------------------+------------------+
 
 The wake-up deck starts from the calibrated tank and the found code, holds pd
 for 100 ns with clk_in and cal_clk running, and releases it 100 ps after a rise
 of clk_in, 300 ps before its fall, and 500 ps into its low phase. Wake-up ends
 at the first output edge from which 20 cycles meet the slew limit with the tank
-within 10% of VDD of mid-rail. The time constant is fitted on a step of 3% of
-VDD above the calibrated level at the found code, on a 10 ps step. The
-approach is not a single exponential: at tt_27C_1v80 the first 20 ns decay
-with 58 ns and the last 30 mV with about 78 ns, and the fit over the whole
-record gives 57 ns (a 5 ps step gave 78 ns in the run before). The search's
-waits are set for 92 ns, the slowest figure, at ss_m40C_1v62. The tank
-capacitance is read from a copy of the core, with its switches off, whose tank
-is ramped at the end of the record.
+within 10% of VDD of mid-rail. The time constant comes from the step deck: the
+code is loaded, a bench switch holds the tank 3% of VDD above its calibrated
+level for ten more cycles, and the fit of the per-period means starts three
+filter time constants after the release, on a 10 ps step, over the 722 to 750 ns that follow.
+At ss_m40C_1v62 the bench settled 2.83 time constants before its measured
+window and printed a need of SETTLE = 70 against the 66 it ran; both have
+since been derived from the 152.6 ns (see "Modes"), and no CI run has used
+them yet. The tank capacitance is read from a copy of the core, with its
+switches off, whose tank is ramped at the end of the record.
 
 Power-down budget
 -----------------
@@ -268,16 +296,17 @@ Power-down budget
 A deck of its own holds the macro in power-down with clk_in and cal_clk
 running, and the code held in the stock flow's gate-level netlist of the
 search, started as after a finished search. It measures each block group's
-supply pin over 40 ns, 30 ns after pd rises (macro bench, same run):
+supply pin over 40 ns, 30 ns after pd rises (macro bench, the release's clean CI run;
+this CI run's totals are in Results):
 
 +----------------------------------+--------------+--------------+--------------+--------------+
 | Figure                           | tt_27C_1v80  | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 |
 +==================================+==============+==============+==============+==============+
 | Sense blocks (divider)           | 3.76 uA      | 3.05 uA      | 2.90 uA      | 4.47 uA      |
 +----------------------------------+--------------+--------------+--------------+--------------+
-| Core (last stage, switch)        | 0.00 uA      | 0.00 uA     | 0.01 uA      | 1.57 uA      |
+| Core (last stage, switch)        | 0.00 uA      | 0.00 uA      | 0.01 uA      | 1.57 uA      |
 +----------------------------------+--------------+--------------+--------------+--------------+
-| Pre-drivers                      | 0.00 uA      | 0.00 uA     | 0.00 uA      | 0.02 uA      |
+| Pre-drivers                      | 0.00 uA      | 0.00 uA      | 0.00 uA      | 0.02 uA      |
 +----------------------------------+--------------+--------------+--------------+--------------+
 | Pulse generator                  | 0.06 uA      | 0.04 uA      | 0.05 uA      | 0.11 uA      |
 +----------------------------------+--------------+--------------+--------------+--------------+

@@ -537,3 +537,30 @@ output held by a source) stopped in the same way at 2.065 us, naming
 "vcmp#branch", and ran through once cal_clk started 0.25 ns later. The benches
 now place every logic source (cal_clk, rst_n, start, the held code's load and
 done, and the step deck's release) 0.25 ns off clk_in's edges.
+
+Transistor search deck too long for CI
+--------------------------------------
+
+With SETTLE = 66 and 432 ns of settling after the search, the macro bench's
+search deck at tt_27C_1v80 simulated 2.69 us in the clean CI run of 1a7dc64
+(2.82 us with SETTLE = 70, next entry), against about 1.9 us in the release. At the 5 ps maximum step each ns costs about 2.2 s of one core: a
+20 ns cut of the ff_100C_1v98 held-code deck took 4134 timepoints and 12497
+iterations in 44 s, three quarters of it in device evaluation, and the
+release's blocks in the same deck took 38 s, so the blocks did not make it
+slower. The deck therefore needs about 100 minutes, over the bench's 75-minute
+time-out, and the bench set as a whole needs far more than the 150 CPU-minutes
+that CI may spend. A 20 ps maximum step ran the held-code deck at tt 2.5 times
+faster but left the tank 1.5% of VDD higher (-0.27% against +1.28% of VDD
+from mid-rail, same code), more than a trim step, so it was not taken. Not
+mended yet: the record stands in ``signoff/pending`` (ci-time).
+
+Settling short of three time constants at ss_m40C_1v62
+------------------------------------------------------
+
+SETTLE = 66 and the 432 ns of settling before the measured window came from a
+tank time constant of 143.9 ns, measured on the trim stage before it was
+hardened against mismatch. The step deck of the clean CI run of 1a7dc64 gave
+152.6 ns at ss_m40C_1v62 (code 9), so the bench settled only 2.83 time
+constants and printed ``settle_needed = 70`` against the 66 it ran (89.6 ns
+and 43 at ss_100C_1v62, 56.8 ns and 28 at ff_100C_1v98). SETTLE is now 70 and
+the settling 458 ns, both derived from 152.6 ns; no CI run has used them yet.

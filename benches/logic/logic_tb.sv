@@ -4,7 +4,7 @@
 
 module logic_tb;
 
-  localparam int  SETTLE          = 66;
+  localparam int  SETTLE          = 70;
   localparam int  RECOVER         = 300;
   localparam real CLOCK_PERIOD    = 2.0;
   localparam real CAL_PERIOD      = 10.0;

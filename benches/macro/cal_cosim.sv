@@ -6,7 +6,7 @@
 // lists: inputs are cal_clk, rst_n, start, pd, cmp_out and outputs are
 // trim[3] down to trim[0], cmp_clk, done.
 module cal_cosim #(
-  parameter int SETTLE  = 66,
+  parameter int SETTLE  = 70,
   parameter int RECOVER = 300
 ) (
   input  wire [4:0] inputs,

@@ -112,8 +112,7 @@ KIT_PORTS = {
 
 def run_spice(folder, name, deck):
     path = folder / f"{name}.sp"
-    # One thread a run: CI runs several benches side by side on its cores
-    path.write_text(deck.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1))
+    path.write_text(deck)
     log(f"running {path.name}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -182,10 +181,10 @@ def settle_cycles(tau, filter_tau):
 
 
 # Search waits and the settling before the measured window, from the slowest corner
-# The step deck gave 143.9 ns at ss_m40C_1v62 (code 11), where the filter's is 24.1 ns.
-# Each corner prints the waits that its own figures need (settle_needed).
+# The step deck gave 152.6 ns at ss_m40C_1v62 (code 9, clean CI run of 1a7dc64), where the
+# filter's is 24.1 ns. Each corner prints the waits that its own figures need (settle_needed).
 SETTLED_LSB = 0.1
-SLOWEST_TAU = 143.9e-9
+SLOWEST_TAU = 152.6e-9
 SLOWEST_FILTER_TAU = 24.1e-9
 SETTLE = settle_cycles(SLOWEST_TAU, SLOWEST_FILTER_TAU)
 SETTLING = math.ceil(3 * SLOWEST_TAU / PERIOD) * PERIOD

@@ -34,8 +34,7 @@ def log(text):
 def run_deck(folder, name, text):
     """Run one deck, and return its RESULT lines and measures as figures."""
     path = folder / f"{name}.sp"
-    # One thread a run: CI runs several benches side by side on its cores
-    path.write_text(text.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1))
+    path.write_text(text)
     log(f"running {path.name}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr

@@ -9,6 +9,30 @@ above the hand-over level. A 4-bit trim of the falling-edge window balances the
 tank at mid-rail. A StrongARM comparator and a successive-approximation search
 set the trim, and precharge switches hold the tank at mid-rail in power-down.
 
+**Known issues.** The macro spends more energy a cycle than the plain
+reference driver it is measured against (the saving row is unmet, and out of
+reach by analysis at this slew: the bound with ideal timing is about +4%). The
+pulse generator spends about 0.37 pJ a cycle against its 0.3 pJ budget, and
+the pre-drivers about 2.0 pJ. `signoff run` ends in SIGNOFF OPEN, not SIGNOFF
+PASS, while those rows stand in `signoff/pending`.
+
+## Getting started
+
+1. Clone: `git clone` this repository; the design needs nothing outside it
+   but the tools below.
+2. Install: the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and its
+   `ivlng` code model, Icarus Verilog, Magic, Netgen, KLayout with its Python
+   module (`$PYTHON_EXE`), Yosys, OpenROAD with the stock flow under
+   `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the project's
+   sign-off command. `signoff` is a tool the project needs and does not
+   contain; only a run whose last line is `SIGNOFF PASS` is signed off.
+3. Run: `make typ` (the macro at typical, the quick check) or `make check`
+   (the tests and the whole sign-off, what CI runs through `.ci/run`).
+4. Outputs: `build/signoff/sailclock/report.json` holds the verdict and every
+   figure, `build/signoff/sailclock/spec/values.csv` the rows' values, and each
+   bench's decks and logs lie beside them; `python3 doc/rows.py
+   build/signoff/sailclock/spec/values.csv --run "..."` writes the page of rows.
+
 ```
  clk_in --> pulsegen (front NAND, pd synchroniser, gate NOR,      
  pd     -->           delay line, binary-weighted trim)  +                           |
@@ -29,61 +53,56 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 6c922b1,
-which runs `signoff run signoff/sailclock.toml`: the macro bench
-(`benches/macro/macro.py`), the start-up bench, the model bench
-(`benches/model/model.py`), the logic bench and the flow script. The benches
-simulate the drawn core as Magic extracts it (capacitance only) and the other
-blocks as schematics with estimated wire loads between them. signoff's own table
-(`spec/values.csv`) marks the transistor rows schematic, because the blocks
-other than the core are still schematics. The macro bench runs the search on
-transistors at tt_27C_1v80, and on the behavioural model at the other corners,
-whose code its transistor deck then holds. Rows marked open stand in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures
-with more detail, and `doc/rows.rst` every row at every corner.
+This version rebuilds the pulse generator, its trim and the search. The clean
+`.ci/run` of this version did not finish green: the macro bench's transistor
+search deck at tt_27C_1v80 runs past its time-out (`signoff/pending`,
+ci-time), so the macro's transistor rows at typical have no figure from it.
+The figures below name their runs; "this CI run" is the clean `.ci/run` of
+commit 1a7dc64, whose other benches did finish. Every bench simulates the drawn
+core as Magic extracts it (capacitance only) and the other blocks as
+schematics with estimated wire loads.
 
-| Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 | Status |
-|---|---|---|---|---|---|---|
-| Function (function_ok) | 1 | 1 | 1 | 1 | 1 | met |
-| Saving against the reference | at least 8% | -33.6% | -30.3% | -33.2% | -30.4% | open, out of reach by analysis |
-| Slew, 10 to 90%, rise / fall | at most 200 ps | 147 / 139 ps | 195 / 173 ps | 181 / 185 ps | 127 / 140 ps | met |
-| Duty cycle | 47 to 53% | 50.9% | 52.3% | 49.8% | 50.3% | met |
-| Wake-up, worst of three release phases | at most 40 ns | 6.2 ns | 6.5 ns | 6.5 ns | 5.2 ns | met |
-| Power-down current, search as its gate-level netlist | at most 10 uA at ff | 5.2 uA | 4.3 uA | 4.2 uA | 7.9 uA | met |
-| Active power | at most 4.5 mW at tt | 3.50 mW | | | | met |
-| Trim code found | | 7 (transistors) | 12 (model) | 6 (model) | 9 (model) | |
-| Tank after calibration, transistors (tank_transistor) | within 4% of VDD | -2.5% | -0.5% | -1.5% | -0.2% | met |
-| Tank after calibration, model, five samples (tank_calibrated) | within 4% of VDD | -1.6 to -0.5% | -0.8 to 0.0% | -1.6 to +0.1% | -1.4 to -0.4% | met |
-| Tank before trim, model (tank_untrimmed) | printed | +0.5% | -3.4% | +3.2% | -1.9% | |
-| Saving, model less transistors (model_agreement) | within 3 pp | +0.2 pp | +0.6 pp | -0.3 pp | -0.0 pp | met |
-| Reference slew against the macro's | within 3% at tt | 0.3% | | | | met |
-| Start-up, power-on to the tank within 10% of mid-rail | at most 20 us (project row) | 5.6 us | 6.6 us | 7.0 us | 4.7 us | met |
-| Energy a cycle: pulse generator, pre-drivers, core, sense (pJ) | | 0.70, 2.12, 4.14, 0.01 | 0.53, 1.61, 3.27, 0.01 | 0.57, 1.70, 3.37, 0.01 | 0.91, 2.74, 4.92, 0.02 | |
-| Tank time constant, 3% step above the calibrated level | | 57 ns | 92 ns | 66 ns | 57 ns | |
+| Figure | tt_27C_1v80 | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 | Run |
+|---|---|---|---|---|---|
+| Falling window at code 0, 8, 15 | 198, 263, 320 ps | 376, 438, 506 ps | 287, 373, 457 ps | 131, 189, 238 ps | `make trim` |
+| Window step, least and most | 8.1, 8.4 ps | 6.7, 10.3 ps | 10.2, 12.7 ps | 6.9, 7.7 ps | `make trim` |
+| Duty at the far end over codes 0 to 15 (limit 47 to 53%) | 49.4 to 50.0% | 50.2 to 50.5% | 48.2 to 49.2% | 49.2 to 49.7% | `make trim` |
+| Code found by the search (nominal) | 9 | 9 | 8 | 10 | this CI run, model bench |
+| Tank after the search, nominal (limit 4%) | -0.50% | +0.16% | -0.78% | -0.36% | this CI run, model bench |
+| Tank after the search, five mismatch samples | -0.86 to +0.69% | -0.67 to +0.55% | -0.56 to +0.24% | -0.54 to +0.48% | this CI run, model bench |
+| Tank step at the found code (limit 1.0 to 1.5%) | 1.28% | 1.21% | 1.44% | 1.17% | this CI run, model bench |
+| Worst step against the mean step (limit 0.25) | 0.98 | 0.78 | 0.84 | 0.96 | this CI run, model bench |
+| Error stack: half step, ripple, offset, divider (limit 4%) | 0.70% | 0.66% | 0.86% | 0.69% | this CI run, model bench |
+| Pulse generator, power-down current | 0.013 uA | 0.004 uA | 0.040 uA | 2.31 uA | this CI run, pulsegen_pd bench |
+| First output pulse after pd, six release phases (limit 950 ps) | 994 ps | 1008 ps | 970 ps | 988 ps | this CI run, pulsegen_pd bench |
 
-| Logic row | Limit | Figure | Status |
+The pulse generator spends 0.373 pJ a cycle at tt_27C_1v80, code 8 (`make
+energy`, schematic pulse generator and pre-driver, extracted core): front gate
+0.049 pJ, delay line 0.105, trim 0.074, and the four command NANDs with the
+gate drivers' inputs that they charge 0.145. The budget is 0.3 pJ; five
+attempts are recorded (doc/attempts/pulsegen_energy/). The page "Trim table"
+(`doc/trim.rst`) gives the falling window at all 16 codes at four corners and
+the four range crossings: every code is live and the window grows with the
+code everywhere.
+
+The trim's range was sized from 30 mismatch samples at tt_27C_1v80 and
+ss_m40C_1v62, run once outside CI (`signoff sim signoff/sailclock.toml model
+--corner tt_27C_1v80,ss_m40C_1v62 --samples 30`, page "Trim range against
+mismatch"): the searches found codes 7 to 13 and 0 to 15, one sample at each
+end code at ss_m40C_1v62, and all 60 left the tank within 1.14% of VDD of
+mid-rail.
+
+On the held-code macro deck at tt_27C_1v80, code 6, run alone outside CI on
+the design before two always-on loads were added (saving attempt 7), the
+macro spent 6.53 pJ a cycle against the reference's 5.24 pJ, a saving of
+-24.6% (the release: -33.6%). The bound with ideal timing at this slew is about
++4% (note: Ideal-timing bound of the saving); the pre-drivers' 2.03 pJ are the
+largest part of the gap and are the next issue's work.
+
+| Logic row | Limit | Figure | Run |
 |---|---|---|---|
-| Failed checks of the logic bench (`benches/logic/logic_tb.sv`) | 0 | 0 of 43 checks | met |
-| Outputs unknown after reset, Icarus (`benches/logic/reset_tb.sv`) | 0 | 0 | met |
-| Routing violations, stock OpenROAD flow on sky130hd | 0 | 0 | met |
-| Worst slack at the slow corner (ss_100C_1v60 Liberty), 5% derate | at least 0 | 0.41 ns | met |
-| Worst slack at the fast corner (ff_n40C_1v95 Liberty), 5% derate | at least 0 | 0.17 ns | met |
-
-At tt the macro spends 7.01 pJ a cycle against the reference's 5.24 pJ at the
-same worse-edge slew (P/N 3.8, taper 5, `make reference`), a saving of -33.6%.
-With ideal timing the bound at this slew is about +4% (note: Ideal-timing
-bound of the saving). The gap is the pulse generator and the gate drivers:
-2.82 pJ a cycle against the bound's 1.28 pJ. The attempts are recorded on the
-saving's attempt page.
-
-The pulse generator's block rows (both windows, gap, overlap, switch gate swing
-and the hand-over, at codes 0, 7, 8 and 15) run at four corners on the
-extracted core. Code 0 gives no falling window at ss_m40C_1v62, where the
-search ends at code 12, and that row is open.
-
-Both planted faults of this version are caught: the divider drawn with its
-upper half at half length moves the model's tank after calibration out of its
-limit, and a search that never clears a trial bit fails the logic bench.
+| Failed checks of the logic bench (`benches/logic/logic_tb.sv`) | 0 | 0 of 75 checks | this CI run |
+| Outputs unknown after reset, Icarus (`benches/logic/reset_tb.sv`) | 0 | 0 | this CI run |
 
 ## Layout
 
@@ -101,10 +120,8 @@ bench, whose worse-edge slew is 146, 195, 188 and 139 ps at the four corners
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and its `ivlng`
-code model, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off command. `signoff` is a tool the project needs and does not
-contain; only a run that ends in `SIGNOFF PASS` is signed off.
+The tools are those of "Getting started". `make typ` is the quick check and
+`make check` the full one.
 
 | Command | What it runs |
 |---|---|
@@ -115,6 +132,7 @@ contain; only a run that ends in `SIGNOFF PASS` is signed off.
 | `make sweep` | the feasibility sweep of the last stage and transmission gate |
 | `make crossings` | the block benches at the four range crossings, outside CI (`signoff/crossings.toml`, recorded in `doc/crossings.rst`) |
 | `make energy` | the pulse generator's energy a cycle by sub-block at typical (`benches/sweep/pulsegen_energy.py`) |
+| `make trim` | the pulse-generator bench at all 16 codes at four corners and the four crossings, written to `doc/trim.rst` by `doc/trim_table.py` |
 | `make layout` | draws the core into `build/gds`, runs `signoff run signoff/core.toml` and writes the layout pictures in `doc/` |
 | `make check` | the tests (`pytest`), then `signoff run signoff/core.toml` and `signoff run signoff/sailclock.toml`; this is the test command that CI runs |
 | `make cal C=ss V=1.62 T=-40` | the block characterisation at one corner and the calibration search on the behavioural model, printing each strobe |
@@ -142,10 +160,11 @@ samples again.
 | `sailclock/` | `measure.py`, the benches' measurement module, and `characterise.py`, the model's block figures |
 | `signoff/` | the configurations of the macro (`sailclock.toml`) and the drawn core (`core.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests and planted faults (`faults/`) |
-| `doc/` | datasheet, the rows at four corners (`rows.rst`, written by `doc/rows.py`), design review, failures, attempts, and the plot scripts |
+| `doc/` | datasheet, the rows at four corners (`rows.rst`, written by `doc/rows.py`), the trim table (`trim.rst`, by `doc/trim_table.py`), the trim range against mismatch (`mismatch.rst`, by `doc/mismatch_table.py`), design review, failures, attempts (one file each), and the plot scripts |
 
 ## Status
 
 Open items stand in `signoff/pending`, which CI prints: the saving row (out of
-reach by analysis), the switch gate's swing and window at code 0 at
-ss_m40C_1v62, the pulse generator's energy budget and the low trim codes.
+reach by analysis), the pulse generator's energy budget, and the CI time of
+the macro bench's transistor search deck, which keeps `.ci/run` from finishing
+green.
