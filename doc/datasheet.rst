@@ -228,14 +228,14 @@ From this CI run (``signoff run signoff/sailclock.toml``, macro bench,
 extracted core) at ss_m40C_1v62, ss_100C_1v62 and ff_100C_1v98, where the
 model's search chose the code that the transistor deck then held. At
 tt_27C_1v80 the bench's transistor search deck ran past its time-out, and (1)
-marks figures from the held-code deck at code 6 run alone outside CI, on the
-design before two always-on loads were added (saving attempt 7); a dash marks a
-figure that run did not make.
+marks figures from the bench's held-code deck at code 9, the code that this CI
+run's model bench found there, run alone outside CI at a 5 ps step; a dash
+marks a figure that run did not make.
 
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Figure                           | tt_27C_1v80 (1)| ss_m40C_1v62     | ss_100C_1v62     | ff_100C_1v98     |
 +==================================+================+==================+==================+==================+
-| Energy a cycle, macro            | 6.53 pJ        | 5.16 pJ          | 5.29 pJ          | 8.16 pJ          |
+| Energy a cycle, macro            | 6.54 pJ        | 5.16 pJ          | 5.29 pJ          | 8.16 pJ          |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | of which pulse generator         | 0.37 pJ        | 0.29 pJ          | 0.31 pJ          | 0.48 pJ          |
 +----------------------------------+----------------+------------------+------------------+------------------+
@@ -247,21 +247,21 @@ figure that run did not make.
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Energy a cycle, reference        | 5.24 pJ        | 4.18 pJ          | 4.26 pJ          | 6.61 pJ          |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Saving                           | -24.6%         | -23.7%           | -24.2%           | -23.6%           |
+| Saving                           | -24.7%         | -23.7%           | -24.2%           | -23.6%           |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Slew rise / fall                 | 151 / 132 ps   | 195 / 153 ps     | 189 / 175 ps     | 136 / 133 ps     |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Duty at the far end              | 49.6%          | 50.3%            | 48.7%            | 49.4%            |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Trim code (model's search)       | 6 (held)       | 9                | 8                | 10               |
+| Trim code (model's search)       | 9 (held)       | 9                | 8                | 10               |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Tank from mid-rail               | -0.27%         | +0.73%           | -0.43%           | -0.69%           |
+| Tank from mid-rail               | -0.30%         | +0.73%           | -0.43%           | -0.69%           |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Tank capacitance with wiring     | -              | 23.46 pF         | 23.46 pF         | 18.62 pF         |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Charge pushed back a cycle       | -              | 27 fC            | 47 fC            | 63 fC            |
+| Charge pushed back a cycle       | 56 fC          | 27 fC            | 47 fC            | 63 fC            |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Overshoot at the far end         | -              | 48 mV            | 56 mV            | 82 mV            |
+| Overshoot at the far end         | 69 mV          | 48 mV            | 56 mV            | 82 mV            |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Wake-up, three release phases    | -              | 3.1, 4.5, 3.7 ns | 3.0, 4.4, 3.6 ns | 2.5, 3.9, 3.1 ns |
 +----------------------------------+----------------+------------------+------------------+------------------+
@@ -328,7 +328,9 @@ From power-on, hold pd high for 18 us. The start-up bench ramps the supply from
 0 V in 1 us with pd held, and the precharge brings the tank to mid-rail through
 the divider. The tank is within 10% of VDD of mid-rail after 5.6 us at tt,
 6.6 us at ss_m40C_1v62, 7.0 us at ss_100C_1v62 and 4.7 us at ff_100C_1v98
-(``signoff run``, startup bench, extracted core; 0.1 to 0.2 us later than on
+(``signoff run``, startup bench, extracted core, the release's clean CI run;
+in this CI run the bench ran past its 30-minute time-out at every corner, see
+``signoff/pending``; 0.1 to 0.2 us later than on
 the schematic core, which carried no wiring on the tank). On the schematic core
 the tank was within 1% after at most 16.0 us. After the release the search waits
 RECOVER cycles before its first strobe, and the tank moves by at most 0.03%
@@ -337,8 +339,8 @@ is held low in that bench until the release.
 
 .. image:: edges_tt.png
 
-Two periods at typical after calibration (``signoff run``, clean run of
-``.ci/run``, macro bench, tt_27C_1v80, code 7, extracted core): the spine's far end
+Two periods at typical after calibration, with the release's pulse generator
+(``signoff run``, the release's clean run of ``.ci/run``, macro bench, tt_27C_1v80, code 7, extracted core): the spine's far end
 of the macro and of the reference, and the tank, which falls on each rising
 edge and rises on each falling edge. The far end's rise above VDD before each
 falling edge is the overshoot line of the results table.
@@ -378,8 +380,9 @@ Saving against its bound
 The saving against the worse-edge slew at typical. The bound is the
 ideal-timing study of the note "Ideal-timing bound of the saving" (Result
 table), against the reference of least energy at each slew. The macro's points
-are the macro bench at tt_27C_1v80 in the clean CI run, on the extracted core
-and, before the core was drawn, on the schematic. The reference is the zero
+are the release's macro bench at tt_27C_1v80 in its clean CI run and this
+version's held-code deck at code 6 (saving attempt 7), both on the extracted
+core; ``doc/model_plots.py`` draws them with the model's plots. The reference is the zero
 line by definition. At the slew that the slow corners allow, about 134 ps at
 typical, the bound is 3.5%, so the specification's 8% is out of reach with any
 timing. The macro falls short of the bound by the pulse generator and the gate

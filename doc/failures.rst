@@ -551,7 +551,11 @@ slower. The deck therefore needs about 100 minutes, over the bench's 75-minute
 time-out, and the bench set as a whole needs far more than the 150 CPU-minutes
 that CI may spend. A 20 ps maximum step ran the held-code deck at tt 2.5 times
 faster but left the tank 1.5% of VDD higher (-0.27% against +1.28% of VDD
-from mid-rail, same code), more than a trim step, so it was not taken. Not
+from mid-rail, code 6, three always-on loads), more than a trim step, so it was
+not taken. A 10 ps step ran the deck of the design that stands (code 9) 1.8
+times faster, moved the saving by 0.08 points and the slews by 0.8 ps, and
+left the tank 0.28% of VDD higher (-0.02% against -0.30%), about a fifth of a
+trim step: a candidate for the search's part of the deck, not yet taken. Not
 mended yet: the record stands in ``signoff/pending`` (ci-time).
 
 Settling short of three time constants at ss_m40C_1v62

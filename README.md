@@ -56,7 +56,8 @@ PASS, while those rows stand in `signoff/pending`.
 This version rebuilds the pulse generator, its trim and the search. The clean
 `.ci/run` of this version did not finish green: the macro bench's transistor
 search deck at tt_27C_1v80 runs past its time-out (`signoff/pending`,
-ci-time), so the macro's transistor rows at typical have no figure from it.
+ci-time), so the macro's transistor rows at typical have no figure from it,
+and the start-up bench ran past its time-out at every corner.
 The figures below name their runs; "this CI run" is the clean `.ci/run` of
 commit 1a7dc64, whose other benches did finish. Every bench simulates the drawn
 core as Magic extracts it (capacitance only) and the other blocks as
@@ -73,8 +74,20 @@ schematics with estimated wire loads.
 | Tank step at the found code (limit 1.0 to 1.5%) | 1.28% | 1.21% | 1.44% | 1.17% | this CI run, model bench |
 | Worst step against the mean step (limit 0.25) | 0.98 | 0.78 | 0.84 | 0.96 | this CI run, model bench |
 | Error stack: half step, ripple, offset, divider (limit 4%) | 0.70% | 0.66% | 0.86% | 0.69% | this CI run, model bench |
+| Saving against the reference (limit 8%; out of reach) | -24.7% (1) | -23.7% | -24.2% | -23.6% | this CI run, macro bench |
+| Slew rise / fall (limit 200 ps) | 151 / 132 ps (1) | 195 / 153 ps | 189 / 175 ps | 136 / 133 ps | this CI run, macro bench |
+| Duty at the far end (limit 47 to 53%) | 49.6% (1) | 50.3% | 48.7% | 49.4% | this CI run, macro bench |
+| Tank after calibration, transistors (limit 4%) | -0.30% (1) | +0.73% | -0.43% | -0.69% | this CI run, macro bench |
+| Tank time constant, step deck | - | 152.6 ns | 89.6 ns | 56.8 ns | this CI run, macro bench |
+| Wake-up, worst of three release phases (limit 40 ns) | - | 4.5 ns | 4.4 ns | 3.9 ns | this CI run, macro bench |
+| Power-down current (limit 10 uA at ff) | - | 4.20 uA | 4.14 uA | 8.58 uA | this CI run, macro bench |
 | Pulse generator, power-down current | 0.013 uA | 0.004 uA | 0.040 uA | 2.31 uA | this CI run, pulsegen_pd bench |
 | First output pulse after pd, six release phases (limit 950 ps) | 994 ps | 1008 ps | 970 ps | 988 ps | this CI run, pulsegen_pd bench |
+
+(1) The macro bench's held-code deck at tt_27C_1v80, code 9 (the code that
+this CI run's model bench found there), run alone outside CI on this version
+at a 5 ps step; at the other corners the model's search chose the code that
+the transistor deck held.
 
 The pulse generator spends 0.373 pJ a cycle at tt_27C_1v80, code 8 (`make
 energy`, schematic pulse generator and pre-driver, extracted core): front gate
@@ -92,10 +105,9 @@ mismatch"): the searches found codes 7 to 13 and 0 to 15, one sample at each
 end code at ss_m40C_1v62, and all 60 left the tank within 1.14% of VDD of
 mid-rail.
 
-On the held-code macro deck at tt_27C_1v80, code 6, run alone outside CI on
-the design before two always-on loads were added (saving attempt 7), the
-macro spent 6.53 pJ a cycle against the reference's 5.24 pJ, a saving of
--24.6% (the release: -33.6%). The bound with ideal timing at this slew is about
+On the held-code macro deck at tt_27C_1v80, code 9, run alone outside CI
+(note (1)), the macro spent 6.54 pJ a cycle against the reference's 5.24 pJ,
+a saving of -24.7% (the release: -33.6%; saving attempt 7). The bound with ideal timing at this slew is about
 +4% (note: Ideal-timing bound of the saving); the pre-drivers' 2.03 pJ are the
 largest part of the gap and are the next issue's work.
 
@@ -109,14 +121,15 @@ largest part of the gap and are the next issue's work.
 ![Drawn core](doc/core_layout.png)
 
 The drawn core (`layout/core.py`) is 164.6 by 156.6 um, 25,782 um2 (the area
-figure of `signoff run signoff/core.toml` in the clean CI run), most of
+figure of `signoff run signoff/core.toml` in this CI run, which ended in
+SIGNOFF PASS for the core), most of
 it the tank: 20 units of 1 pF cap_mim_m3_1 in a ring of 22 dummy units. The
 last stage, the transmission gate and the precharge switches sit above the
 middle of the array, as the datasheet's detail picture shows. `signoff run
 signoff/core.toml` finds no DRC error in the kit's KLayout deck or in Magic's
 full rules, matches the layout against `cells/core.spice`, and runs the core
-bench, whose worse-edge slew is 146, 195, 188 and 139 ps at the four corners
-(extracted core, code 8). The datasheet gives the floorplan, ports and rails.
+bench, whose worse-edge slew is 151, 195, 189 and 135 ps at the four corners
+(extracted core, code 8, this CI run). The datasheet gives the floorplan, ports and rails.
 
 ## Using it
 
@@ -140,8 +153,12 @@ The tools are those of "Getting started". `make typ` is the quick check and
 
 CI (`.ci/run`) installs its Python packages, checks its tools, prints
 `signoff/pending`, runs `make check` and prints the CPU time of all it ran.
-The clean run on commit 6c922b1 took 30 minutes on 8 cores and 156 CPU-minutes
-in all. The longest part is the macro bench at tt_27C_1v80, which runs the
+The clean run on commit 1a7dc64 took 91 minutes on 8 cores and 399 CPU-minutes
+in all (user time as `.ci/run` printed it), against the aim of 30 minutes and
+150 CPU-minutes, and ended in SIGNOFF FAIL: the macro bench at tt_27C_1v80 and
+the start-up bench at every corner ran past their time-outs (pending,
+ci-time). The planted faults were all caught (3 of 3, and the core's one).
+The release's run, on commit 6c922b1, took 30 minutes and 156 CPU-minutes. The longest part is the macro bench at tt_27C_1v80, which runs the
 block characterisation, the full search on transistors, the measured cycles, a
 power-down deck with the gate-level search, three wake-up decks and a step deck
 for the tank's time constant. The model bench runs 24 times (five samples and
