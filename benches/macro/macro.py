@@ -305,20 +305,15 @@ def wake_deck(vdd, code, tank, pd_start, release, end, name, gates=None, step=10
     text += f".ic v(xmac.tank)={tank} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={tank}\n"
     text += ".save v(clk_mac) v(mac_far) i(vsup_mac) v(vdd_mac) v(xmac.tank) v(trim0) v(trim1) v(trim2) v(trim3)\n"
     text += ".save " + " ".join(f"i(vgroup_{group})" for group in GROUPS) + "\n"
-    text += f"""
-.tran {step:g} {end}
-.control
-run
-meas tran held0 find v(trim0) at={end - 1e-10}
-meas tran held1 find v(trim1) at={end - 1e-10}
-meas tran held2 find v(trim2) at={end - 1e-10}
-meas tran held3 find v(trim3) at={end - 1e-10}
-echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3
-{record(name, WAKE_COLUMNS)}echo RESULT finished=1
-.endc
-.end
-"""
-    return text
+    return text + held_run(step, end, name, WAKE_COLUMNS)
+
+
+def held_run(step, end, name, columns):
+    """Transient and record of a held-code deck, with the trim pins read at its end for held_code."""
+    reads = "".join(f"meas tran held{bit} find v(trim{bit}) at={end - 1e-10}\n" for bit in range(4))
+    return (f"\n.tran {step:g} {end}\n.control\nrun\n{reads}"
+            "echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3\n"
+            f"{record(name, columns)}echo RESULT finished=1\n.endc\n.end\n")
 
 
 def step_deck(vdd, code, level, release, end):
@@ -335,19 +330,7 @@ def step_deck(vdd, code, level, release, end):
     text += f"Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 50e-12} 0)\n"
     text += ".model tank_hold sw(vt=0.5 vh=0.2 ron=0.1 roff=1e12)\n"
     text += ".save " + " ".join(STEP_COLUMNS.values()) + " v(trim0) v(trim1) v(trim2) v(trim3)\n"
-    text += f"""
-.tran 10p {end}
-.control
-run
-meas tran held0 find v(trim0) at={end - 1e-10}
-meas tran held1 find v(trim1) at={end - 1e-10}
-meas tran held2 find v(trim2) at={end - 1e-10}
-meas tran held3 find v(trim3) at={end - 1e-10}
-echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3
-{record('step', STEP_COLUMNS)}echo RESULT finished=1
-.endc
-.end
-"""
+    text += held_run(10e-12, end, "step", STEP_COLUMNS)
     return text
 
 
