@@ -13,8 +13,10 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
 reference driver it is measured against (the saving row is unmet, and out of
 reach by analysis at this slew: the bound with ideal timing is about +4%). The
 pulse generator spends about 0.37 pJ a cycle against its 0.3 pJ budget, and
-the pre-drivers about 2.0 pJ. `signoff run` ends in SIGNOFF OPEN, not SIGNOFF
-PASS, while those rows stand in `signoff/pending`.
+the pre-drivers about 2.0 pJ. `.ci/run` currently ends in SIGNOFF FAIL: the
+macro bench's transistor search deck at typical and the start-up bench run
+past their time-outs (`signoff/pending`, ci-time). Only SIGNOFF PASS is
+signed off.
 
 ## Getting started
 
