@@ -3,8 +3,8 @@
 `timescale 1ns/1ps
 
 // SETTLE = 70 cycles of cal_clk lets the MSB's step settle to 0.1 LSB with the slowest tank time
-// constant that the macro bench measured, 152.6 ns at ss_m40C_1v62, behind the filter's 24.1 ns. RECOVER = 300 cycles is
-// six of vmid's time constants after power-down: the divider's 125 kOhm Thevenin resistance into the
+// constant that the macro bench measured, 152.6 ns at ss_m40C_1v62, behind the filter's 24.1 ns.
+// RECOVER = 300 cycles is six of vmid's time constants after power-down: the divider's 125 kOhm Thevenin resistance into the
 // 4 pF of vmid and its tap gives about 500 ns (computed from the divider's values, not measured).
 module sailclock_cal #(
   parameter int SETTLE  = 70,

@@ -14,17 +14,17 @@ KIT = "sky130_fd_sc_hd__"
 CODE_BITS = 4
 
 
-def count_bits():
-    """Width of the search's wait counter, as the RTL derives it from its SETTLE and RECOVER defaults."""
+def rtl_defaults():
+    """The search's SETTLE and RECOVER defaults, as rtl/sailclock_cal.sv declares them."""
     source = (Path(__file__).resolve().parents[2] / "rtl/sailclock_cal.sv").read_text()
     found = {name: int(value) for name, value in re.findall(r"parameter int (SETTLE|RECOVER)\s*=\s*(\d+)", source)}
     if sorted(found) != ["RECOVER", "SETTLE"]:
         raise RuntimeError("rtl/sailclock_cal.sv: SETTLE and RECOVER defaults not found")
-    longest = max(found.values())
-    return max(1, (longest - 1).bit_length()) if longest > 2 else 1
+    return found
 
 
-COUNT_BITS = count_bits()
+# Width of the wait counter, $clog2 of the longer wait as the RTL takes it, at least one bit
+COUNT_BITS = max(1, (max(rtl_defaults().values()) - 1).bit_length())
 
 # Registers as the stock synthesis names them
 REGISTERS = {

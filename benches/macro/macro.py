@@ -382,6 +382,10 @@ def run_measure(arguments):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # The bench derives SETTLE from the measured time constants; the RTL must carry the same waits
+    if netlist.rtl_defaults() != {"SETTLE": SETTLE, "RECOVER": RECOVER}:
+        raise BenchError(f"rtl/sailclock_cal.sv declares {netlist.rtl_defaults()}, the bench derives SETTLE = {SETTLE}, "
+                         f"RECOVER = {RECOVER}")
     settle = int(os.environ.get("SAILCLOCK_SETTLE", str(SETTLE)))
     full_search = os.environ.get("SIGNOFF_PROCESS", "tt") == "tt"
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
