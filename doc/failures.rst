@@ -555,8 +555,23 @@ from mid-rail, code 6, three always-on loads), more than a trim step, so it was
 not taken. A 10 ps step ran the deck of the design that stands (code 9) 1.8
 times faster, moved the saving by 0.08 points and the slews by 0.8 ps, and
 left the tank 0.28% of VDD higher (-0.02% against -0.30%), about a fifth of a
-trim step: a candidate for the search's part of the deck, not yet taken. Not
-mended yet: the record stands in ``signoff/pending`` (ci-time).
+trim step: a candidate for the search's part of the deck.
+
+The bench now splits the deck. At every corner the measured deck holds the
+model's code with the macro alone on the supply, steps the tank 3% of VDD above
+the model's balance at 25.25 ns, fits the time constant from the same record and
+measures the last 20 cycles, 756 ns after the release. The reference and the
+capacitance probe run in decks of their own, and a 200 ns cut showed that the
+two had taken a third of the held deck's time. At tt the transistor search runs
+beside these decks on the macro alone at a 10 ps step, since its only figure
+is the code. The bench prints whether that code is the model's
+(``search_agrees``), and where it is not, it runs the measured deck again at
+the transistors' code. The step deck is gone, and the power-down deck runs at
+ff_100C_1v98 only, where the specification sets the current. The pulse
+generator's power-down bench now takes a 5 ps step in place of 2 ps: over its
+24 runs (four corners, six release phases) the first pulse moved by at most
+0.094 ps against the clean CI run of 1a7dc64, and the runs took 11 CPU-minutes
+against 32 (``signoff sim`` of that bench at the same points).
 
 Settling short of three time constants at ss_m40C_1v62
 ------------------------------------------------------
@@ -568,3 +583,35 @@ hardened against mismatch. The step deck of the clean CI run of 1a7dc64 gave
 constants and printed ``settle_needed = 70`` against the 66 it ran (89.6 ns
 and 43 at ss_100C_1v62, 56.8 ns and 28 at ff_100C_1v98). SETTLE is now 70 and
 the settling 458 ns, both derived from 152.6 ns; no CI run has used them yet.
+
+Logic event a rounding error from the step grid
+-----------------------------------------------
+
+The first 10 ps run of the split search deck at tt_27C_1v80 stopped with
+'Timestep too small' at 736.405 ns, again naming "vpd#branch". The analog side
+ran at its 10 ps maximum step and found the crossing of cal_clk on that grid.
+The search's events came back 100 ps (the bridge) and 1 ns (the cells' unit
+delay) later, so they fell on the grid again, a rounding error from the point
+that the steps reached by summation. The input bridge's delays are now 103 ps,
+off every grid of 5 or 10 ps. The same deck then ran to its end and found
+code 9, as the model did (``signoff sim`` of a scratch bench with the search
+deck, tt_27C_1v80, schematic blocks and extracted core). At a 5 ps step the
+same deck also found code 9 and raised done at the same 2256.5 ns, in 31
+minutes against 20.5 at 10 ps.
+
+Start-up bench past its time-out
+--------------------------------
+
+With RECOVER = 300 and SETTLE = 70 the start-up bench recorded 5.3 us of
+clocked transient after the release, and it ran past its 30-minute time-out at
+every corner in the clean CI run of 1a7dc64. The 18 us of power-down before
+the release cost under a minute. The record now ends eight cycles of cal_clk
+after the first strobe, 3.7 us after the release, which still holds both of its
+rows. The rest of the search runs at every corner in the model bench, and on
+transistors at tt in the macro bench, but no start-up record follows it.
+At tt_27C_1v80 the shortened deck took 29 minutes of one core beside seven
+other runs, so the bench's time-out is now 45 minutes. A looser reltol of 3e-3
+cut that to 20 minutes and left the start-up time within 1 ps, but it moved
+the first decision's drift from -0.011% to +0.389% of VDD, past the row's
+0.2%, so the default tolerance stays (scratch bench on the start-up deck, both
+runs side by side, schematic blocks and extracted core).

@@ -6,12 +6,9 @@ import sys
 
 import numpy as np
 
-MAIN_COLUMNS = (
-    "clk_mac", "clk_ref", "out_mac", "out_ref",
-    "vsup_mac", "isup_mac", "vsup_ref", "isup_ref",
-    "vclk_mac", "iclk_mac", "vclk_ref", "iclk_ref",
-    "vdd_mac", "tank", "vmid",
-)
+MACRO_COLUMNS = ("clk_mac", "out_mac", "vsup_mac", "isup_mac", "vclk_mac", "iclk_mac", "vdd_mac", "tank", "vmid")
+REFERENCE_COLUMNS = ("clk_ref", "out_ref", "vsup_ref", "isup_ref", "vclk_ref", "iclk_ref")
+MAIN_COLUMNS = MACRO_COLUMNS + REFERENCE_COLUMNS
 WAKE_COLUMNS = ("clk_mac", "out_mac", "isup_mac", "vdd_mac", "tank")
 
 WAKE_SLEW_LIMIT = 200e-12
@@ -265,20 +262,27 @@ def tank_direction(time, tank, rises, falls, span):
             and all(step(*pair) > 0 for pair in falls))
 
 
-def measure_function(data, vdd, start, cycles, code, capacitance=None):
-    require(data, MAIN_COLUMNS)
+def measure_function(data, vdd, start, cycles, code, capacitance=None, reference=None, reference_start=None):
+    """Figures of the macro from data, and of the reference from the same record or, given
+    reference, from its own record with its window at reference_start."""
+    if reference is None:
+        reference, reference_start = data, start
+    elif reference_start is None:
+        raise MeasureError("a separate reference record needs its own start")
+    require(data, MACRO_COLUMNS)
+    require(reference, REFERENCE_COLUMNS)
     time = data["time"]
     figures = {}
 
     # Find whole periods of each device
     window = periods(time, data["clk_mac"], vdd, start, cycles)
-    window_ref = periods(time, data["clk_ref"], vdd, start, cycles)
+    window_ref = periods(reference["time"], reference["clk_ref"], vdd, reference_start, cycles)
     first, last = window[0], window[-1]
     elapsed = last - first
 
     # Integrate energy and power
     energy_mac = energy(data, "mac", window)
-    energy_ref = energy(data, "ref", window_ref)
+    energy_ref = energy(reference, "ref", window_ref)
     if energy_ref <= 0:
         raise MeasureError(f"reference energy is {energy_ref:.4g} J, not positive")
     figures["energy_mac_pj"] = energy_mac / cycles * 1e12
@@ -297,7 +301,7 @@ def measure_function(data, vdd, start, cycles, code, capacitance=None):
     figures["slew_rise_ps"] = rise * 1e12
     figures["slew_fall_ps"] = fall * 1e12
     figures["slew_ps"] = max(rise, fall) * 1e12
-    rise, fall = slews(time, data["out_ref"], vdd, window_ref[0], window_ref[-1], "out_ref")
+    rise, fall = slews(reference["time"], reference["out_ref"], vdd, window_ref[0], window_ref[-1], "out_ref")
     figures["ref_slew_rise_ps"] = rise * 1e12
     figures["ref_slew_fall_ps"] = fall * 1e12
     figures["ref_slew_ps"] = max(rise, fall) * 1e12
@@ -432,6 +436,8 @@ def main(argv=None):
     parser.add_argument("--pd-end", type=float)
     parser.add_argument("--release", type=float)
     parser.add_argument("--tank-farad", type=float)
+    parser.add_argument("--reference", help="record of the reference, when it ran in a deck of its own")
+    parser.add_argument("--reference-start", type=float)
     arguments = parser.parse_args(argv)
 
     try:
@@ -442,8 +448,10 @@ def main(argv=None):
             if arguments.cycles < 2:
                 raise MeasureError("--cycles must be at least 2")
             data = load(arguments.file)
+            reference = load(arguments.reference) if arguments.reference else None
             figures = measure_function(
-                data, arguments.vdd, arguments.start, arguments.cycles, arguments.code, arguments.tank_farad)
+                data, arguments.vdd, arguments.start, arguments.cycles, arguments.code, arguments.tank_farad,
+                reference, arguments.reference_start)
         elif arguments.mode == "down":
             for option in ("pd_start", "pd_end"):
                 if getattr(arguments, option) is None:

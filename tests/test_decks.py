@@ -64,23 +64,24 @@ def clash(deck, clock, logic, end):
 
 
 def test_search_deck_keeps_logic_off_clock_edges():
-    deck = macro.calibrate_deck(VDD, 2.7e-6, 2.0e-6)
-    assert clash(deck, "Vclk_mac", ("Vcal", "Vrst", "Vstart"), 2.7e-6) == []
+    deck = macro.search_deck(VDD, 2.4e-6, 10e-12)
+    assert clash(deck, "Vclk_mac", ("Vcal", "Vrst", "Vstart"), 2.4e-6) == []
 
 
-def test_held_deck_keeps_logic_off_clock_edges():
-    deck = macro.calibrate_deck(VDD, 500e-9, 0.0, 6, VDD / 2)
-    assert clash(deck, "Vclk_mac", ("Vload", "Vdone"), 500e-9) == []
+def test_measured_deck_keeps_logic_and_release_off_clock_edges():
+    end = macro.STEP_RELEASE + macro.STEP_RECORD
+    deck = macro.measured_deck(VDD, 6, 0.95, macro.STEP_RELEASE, end)
+    assert clash(deck, "Vclk_mac", ("Vload", "Vdone", "Vhold_on"), end) == []
+
+
+def test_measured_window_settles_three_slowest_time_constants():
+    start = macro.STEP_RELEASE + macro.STEP_RECORD - (macro.MEASURED_CYCLES + 2) * macro.PERIOD
+    assert start - macro.STEP_RELEASE >= macro.SETTLING >= 3 * macro.SLOWEST_TAU
 
 
 def test_wake_deck_keeps_logic_off_clock_edges():
     deck = macro.wake_deck(VDD, 6, VDD / 2, 31.2e-9, 131.1e-9, 251.1e-9, "wake0")
     assert clash(deck, "Vclk_mac", ("Vcal", "Vload"), 251.1e-9) == []
-
-
-def test_step_deck_keeps_release_off_clock_edges():
-    deck = macro.step_deck(VDD, 6, 0.95, macro.STEP_RELEASE, 825e-9)
-    assert clash(deck, "Vclk_mac", ("Vload", "Vhold_on"), 825e-9) == []
 
 
 def test_startup_deck_keeps_logic_off_clock_edges():

@@ -542,3 +542,36 @@ def test_tank_time_constant_columns_differ():
     time, tank = held_step(97e-9)
     with pytest.raises(MeasureError, match="differ in length"):
         measure.tank_time_constant(time, tank[:-1], 25e-9 + PERIOD, PERIOD)
+
+
+# Reference from a record of its own
+
+def split_reference(tmp_path, shift):
+    data = bench()
+    reference = {name: data[name] for name in ("clk_ref", "out_ref", "vsup_ref", "isup_ref", "vclk_ref", "iclk_ref")}
+    reference["time"] = data["time"] + shift
+    macro_only = {name: value for name, value in data.items() if name not in reference or name == "time"}
+    names = ["time"] + [name for name in reference if name != "time"]
+    return write(tmp_path / "macro.txt", macro_only), write(tmp_path / "reference.txt", reference, names)
+
+
+def test_reference_from_its_own_record(tmp_path, capsys):
+    together = function(capsys, write(tmp_path / "bench.txt", bench()))
+    macro_path, reference_path = split_reference(tmp_path, 6e-9)
+    apart = figures(capsys, macro_path, "--start", str(START), "--cycles", str(CYCLES), "--code", "7",
+                    "--reference", str(reference_path), "--reference-start", str(START + 6e-9))
+    for name in ("energy_ref_pj", "saving_pct", "ref_slew_rise_ps", "ref_slew_fall_ps", "slew_ps", "tank_v"):
+        assert apart[name] == pytest.approx(together[name], rel=1e-6), name
+
+
+def test_reference_record_needs_its_start(tmp_path, capsys):
+    macro_path, reference_path = split_reference(tmp_path, 6e-9)
+    assert run(macro_path, "--start", str(START), "--cycles", str(CYCLES), "--code", "7",
+               "--reference", str(reference_path)) == 1
+    assert "own start" in capsys.readouterr().err
+
+
+def test_macro_record_without_reference_columns_fails(tmp_path, capsys):
+    macro_path, _ = split_reference(tmp_path, 0.0)
+    assert run(macro_path, "--start", str(START), "--cycles", str(CYCLES), "--code", "7") == 1
+    assert "missing column" in capsys.readouterr().err

@@ -61,7 +61,8 @@ cspine3 spine3 0 0.3p
 rspine4 spine3 far 6.25
 cspine4 far 0 0.3p
 
-.tran 2p {release_time+10n}
+* A 5 ps step gives the first pulse within 0.1 ps of a 2 ps step, at every corner and phase
+.tran 5p {release_time+10n}
 
 * Average supply current over 20 ns of power-down with clk running
 .param quiet_start='assert_time+10n'

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,11 +29,12 @@ RECOVER = 300
 # rise (doc/failures.rst). The node that ngspice named (vpd#branch) is not the cause.
 LOGIC_OFFSET = 0.25e-9
 
-# Tank step deck
+# Measured deck: the found code held, the tank stepped above its balance, and the window at the end
 # The code loads at 2 to 3.1 ns and the pulse generator starts from its operating point, so the
 # tank is held until the clk_in rise that follows ten more cycles. After the release the tank
 # first charges the filter's capacitor, so the fit starts three filter time constants later
-# and reads the slow mode that the search waits for.
+# and reads the slow mode that the search waits for. The 20 measured cycles are the record's last,
+# more than three of the corner's time constants after the release.
 STEP_SIZE = 0.03
 STEP_RELEASE = 25e-9 + LOGIC_OFFSET
 FILTER_TAUS = 3
@@ -41,6 +43,13 @@ FILTER_TAUS = 3
 # that any cut of the tank has shown.
 STEP_RECORD = 800e-9
 FIT_TAUS = 4
+# The reference settles on its own supply within a few cycles; its window starts at 20 ns.
+REFERENCE_START = 20e-9 + 1e-9
+PROBE_RECORD = 10e-9
+# Decks of one bench that run side by side, one ngspice thread each
+PARALLEL = 3
+# The search deck's only figure is the code
+SEARCH_STEP = 10e-12
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -133,7 +142,11 @@ def search(node):
     text += "acal_adc [cal_clk rst_n start pd_in cmp_out_log] [cal_clk_d rst_n_d start_d pd_d cmp_out_d] cal_adc\n"
     text += "acal [cal_clk_d rst_n_d start_d pd_d cmp_out_d] [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] cal_search\n"
     text += "acal_dac [trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] [trim3_l trim2_l trim1_l trim0_l cmp_clk_l done] cal_dac\n"
-    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)\n"
+    # The bridge's delay is kept off the transient's step grid. With 100 ps, a logic event came back
+    # 1.1 ns after a crossing that the analog side had found on its 10 ps grid, so the event and the
+    # grid's own point lay a rounding error apart: 'Timestep too small' at 736.405 ns in the search
+    # deck at tt_27C_1v80 (doc/failures.rst).
+    text += ".model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=103p fall_delay=103p)\n"
     text += '.model cal_search d_cosim simulation="ivlng" sim_args=["cal.vvp"]\n'
     text += ".model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
     for pin in ("trim0", "trim1", "trim2", "trim3", "cmp_clk"):
@@ -200,75 +213,115 @@ def compile_search(folder, settle):
         raise BenchError("iverilog failed: " + done.stderr[-500:])
 
 
-CALIBRATE_COLUMNS = {
-    "clk_mac": "v(clk_mac)", "clk_ref": "v(clk_ref)", "out_mac": "v(mac_far)", "out_ref": "v(ref_far)",
-    "vsup_mac": "v(sup_mac)", "isup_mac": "-i(vsup_mac)", "vsup_ref": "v(sup_ref)", "isup_ref": "-i(vsup_ref)",
-    "vclk_mac": "v(clk_mac_src)", "iclk_mac": "-i(vclk_mac)", "vclk_ref": "v(clk_ref_src)", "iclk_ref": "-i(vclk_ref)",
-    "vdd_mac": "v(vdd_mac)", "tank": "v(xmac.tank)", "vmid": "v(xmac.vmid)", "out_near": "v(mac_out)",
-    **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
+MEASURED_COLUMNS = {
+    "clk_mac": "v(clk_mac)", "out_mac": "v(mac_far)", "vsup_mac": "v(sup_mac)", "isup_mac": "-i(vsup_mac)",
+    "vclk_mac": "v(clk_mac_src)", "iclk_mac": "-i(vclk_mac)", "vdd_mac": "v(vdd_mac)", "tank": "v(xmac.tank)",
+    "vmid": "v(xmac.vmid)", "sense": "v(xmac.tank_sense)", "out_near": "v(mac_out)", "win_r": "v(xmac.win_r)",
+    "win_fb": "v(xmac.win_fb)", "ihold": "i(vhold)", **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
+}
+REFERENCE_COLUMNS = {
+    "clk_ref": "v(clk_ref)", "out_ref": "v(ref_far)", "vsup_ref": "v(sup_ref)", "isup_ref": "-i(vsup_ref)",
+    "vclk_ref": "v(clk_ref_src)", "iclk_ref": "-i(vclk_ref)",
 }
 WAKE_COLUMNS = {
     "clk_mac": "v(clk_mac)", "out_mac": "v(mac_far)", "isup_mac": "-i(vsup_mac)", "vdd_mac": "v(vdd_mac)",
     "tank": "v(xmac.tank)", **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
 }
-STEP_COLUMNS = {
-    "clk_mac": "v(clk_mac)", "out_near": "v(mac_out)", "tank": "v(xmac.tank)", "sense": "v(xmac.tank_sense)",
-    "win_r": "v(xmac.win_r)", "win_fb": "v(xmac.win_fb)", "ihold": "i(vhold)",
+SEARCH_COLUMNS = {
+    "clk_mac": "v(clk_mac)", "out_mac": "v(mac_far)", "tank": "v(xmac.tank)", "vmid": "v(xmac.vmid)",
+    "cmp_clk": "v(cmp_clk)", "cmp_out": "v(cmp_out)", "done": "v(done)",
+    **{f"trim{bit}": f"v(trim{bit})" for bit in range(4)},
 }
 
 
-def calibrate_deck(vdd, end, save_from, code=None, tank=None):
-    """Macro and reference with the search in Icarus, or, given a code, with that code held
-    and the tank started at tank."""
-    text = f"sailclock macro and reference, calibrated\n{header()}"
-    text += supply("mac", "vdd_mac") + supply("ref", "vdd_ref") + supply("log", "vdd_log")
-    text += clock("mac", "clk_mac", 1e-9) + clock("ref", "clk_ref", 1e-9)
+def measured_deck(vdd, code, level, release, end, step=5e-12):
+    """The macro alone with the code held and its tank held at level by a stiff source until
+    release: the tank's step response, and at its end the measured window."""
+    text = f"sailclock macro, code held, tank stepped\n{header()}"
+    text += supply("mac", "vdd_mac") + supply("log", "vdd_log") + clock("mac", "clk_mac", 1e-9)
     text += macro("vdd_mac") + spine("mac", "mac_out")
-    text += "Xref clk_ref ref_out vdd_ref 0 reference\n" + spine("ref", "ref_out")
-
-    # Copy of the core, switches and precharge off, its tank on a ramp at the end of the record,
-    # to measure the tank's capacitance with its wiring at this corner
-    text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
-    text += "Vprobe_vdd probe_vdd 0 {vdd}\nVprobe_mid probe_mid 0 {vdd/2}\n"
-    text += "Xprobe probe_vdd 0 0 probe_vdd 0 probe_vdd 0 probe probe_mid probe_vdd 0 sailclock_core\n"
     text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n" + kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_log")
 
-    if code is None:
-        # Search logic in Icarus, bridged through kit buffers on its own supply
-        text += cal_clock(5e-9)
-        rst, start = 12e-9 + LOGIC_OFFSET, 22e-9 + LOGIC_OFFSET
-        text += f"Vrst rst_n 0 pwl(0 0 {rst:g} 0 {rst + 1e-10:g} {{vdd}})\n"
-        text += f"Vstart start 0 pwl(0 0 {start:g} 0 {start + 1e-10:g} {{vdd}} {start + 30e-9:g} {{vdd}} {start + 30.1e-9:g} 0)\n"
-        text += search("vdd_log")
-        tank = vdd / 2
-    else:
-        # Code found by the model, held on the logic supply, and the comparator left unclocked
-        text += held(code, "vdd_log") + kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_log")
-        done = 3e-9 + LOGIC_OFFSET
-        text += f"Rcmp cmp_clk 0 1k\nVdone done 0 pwl(0 0 {done:g} 0 {done + 1e-10:g} {{vdd}})\n"
+    # The code held on the logic supply, and the comparator left unclocked
+    text += held(code, "vdd_log") + kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_log")
+    done = 3e-9 + LOGIC_OFFSET
+    text += f"Rcmp cmp_clk 0 1k\nVdone done 0 pwl(0 0 {done:g} 0 {done + 1e-10:g} {{vdd}})\n"
 
-    # Start with the tank and its sense at the given level
-    text += f".ic v(xmac.tank)={tank} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={tank}\n"
-    text += ".save v(clk_mac) v(clk_ref) v(mac_far) v(ref_far) v(sup_mac) i(vsup_mac) v(sup_ref) i(vsup_ref)\n"
-    text += ".save v(clk_mac_src) i(vclk_mac) v(clk_ref_src) i(vclk_ref) v(vdd_mac) v(xmac.tank) v(xmac.vmid)\n"
-    text += ".save v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(mac_out) i(vprobe)\n"
-    text += ".save " + " ".join(f"i(vgroup_{group})" for group in GROUPS) + "\n"
+    # Bench switch from a stiff source onto the tank, opened at release
+    text += f"Vhold hold 0 {level}\nShold hold xmac.tank hold_on 0 tank_hold\n"
+    text += f"Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 50e-12} 0)\n"
+    text += ".model tank_hold sw(vt=0.5 vh=0.2 ron=0.1 roff=1e12)\n"
+    text += f".ic v(xmac.tank)={level} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={level}\n"
+    text += ".save " + " ".join(MEASURED_COLUMNS.values()) + " v(done) v(trim0) v(trim1) v(trim2) v(trim3)\n"
     text += f"""
-.tran 5p {end} {save_from}
+.tran {step:g} {end}
 .control
 run
 meas tran t_done when v(done)={vdd / 2} rise=1
-meas tran code0 find v(trim0) at={end}
-meas tran code1 find v(trim1) at={end}
-meas tran code2 find v(trim2) at={end}
-meas tran code3 find v(trim3) at={end}
 echo RESULT t_done=$&t_done
-echo RESULT code0=$&code0 code1=$&code1 code2=$&code2 code3=$&code3
+"""
+    text += "".join(f"meas tran held{bit} find v(trim{bit}) at={end - 1e-10}\n" for bit in range(4))
+    text += "echo RESULT held0=$&held0 held1=$&held1 held2=$&held2 held3=$&held3\n"
+    text += f"{record('measured', MEASURED_COLUMNS)}echo RESULT finished=1\n.endc\n.end\n"
+    return text
+
+
+def reference_deck(vdd, end, step=5e-12):
+    """The reference of least energy alone on its own supply, clocked as the macro is."""
+    text = f"sailclock reference\n{header()}"
+    text += supply("ref", "vdd_ref") + clock("ref", "clk_ref", 1e-9)
+    text += "Xref clk_ref ref_out vdd_ref 0 reference\n" + spine("ref", "ref_out")
+    text += ".save " + " ".join(REFERENCE_COLUMNS.values()) + "\n"
+    text += f"\n.tran {step:g} {end}\n.control\nrun\n{record('reference', REFERENCE_COLUMNS)}echo RESULT finished=1\n.endc\n.end\n"
+    return text
+
+
+def probe_deck(vdd):
+    """A copy of the core, switches and precharge off, its tank on a ramp: the tank's capacitance
+    with its wiring at this corner."""
+    end = PROBE_RECORD
+    text = f"sailclock tank capacitance\n{header()}"
+    text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
+    text += "Vprobe_vdd probe_vdd 0 {vdd}\nVprobe_mid probe_mid 0 {vdd/2}\n"
+    text += "Xprobe probe_vdd 0 0 probe_vdd 0 probe_vdd 0 probe probe_mid probe_vdd 0 sailclock_core\n"
+    text += f"""
+.tran 5p {end}
+.control
+run
 meas tran probe_current find i(vprobe) at={end - 1.5e-9}
 echo RESULT probe_current=$&probe_current
-{record('calibrate', CALIBRATE_COLUMNS)}.endc
+.endc
 .end
 """
+    return text
+
+
+def search_deck(vdd, end, step):
+    """The macro alone with the search in Icarus, from the tank at mid-rail to the search's end.
+    The reference and the capacitance probe stay out: the deck's only figure is the code."""
+    text = f"sailclock macro, transistor search\n{header()}"
+    text += supply("mac", "vdd_mac") + supply("log", "vdd_log") + clock("mac", "clk_mac", 1e-9)
+    text += macro("vdd_mac") + spine("mac", "mac_out")
+    text += "Vpd pd_src 0 0\nRpd pd_src pd_in 50\n" + kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_log")
+
+    # Search logic in Icarus, bridged through kit buffers on its own supply
+    text += cal_clock(5e-9)
+    rst, start = 12e-9 + LOGIC_OFFSET, 22e-9 + LOGIC_OFFSET
+    text += f"Vrst rst_n 0 pwl(0 0 {rst:g} 0 {rst + 1e-10:g} {{vdd}})\n"
+    text += f"Vstart start 0 pwl(0 0 {start:g} 0 {start + 1e-10:g} {{vdd}} {start + 30e-9:g} {{vdd}} {start + 30.1e-9:g} 0)\n"
+    text += search("vdd_log")
+    text += f".ic v(xmac.tank)={vdd / 2} v(xmac.vmid)={vdd / 2} v(xmac.tank_sense)={vdd / 2}\n"
+    text += ".save " + " ".join(SEARCH_COLUMNS.values()) + "\n"
+    text += f"""
+.tran {step:g} {end}
+.control
+run
+meas tran t_done when v(done)={vdd / 2} rise=1
+echo RESULT t_done=$&t_done
+"""
+    text += "".join(f"meas tran code{bit} find v(trim{bit}) at={end - 1e-10}\n" for bit in range(4))
+    text += "echo RESULT code0=$&code0 code1=$&code1 code2=$&code2 code3=$&code3\n"
+    text += f"{record('search', SEARCH_COLUMNS)}echo RESULT finished=1\n.endc\n.end\n"
     return text
 
 
@@ -316,24 +369,6 @@ def held_run(step, end, name, columns):
             f"{record(name, columns)}echo RESULT finished=1\n.endc\n.end\n")
 
 
-def step_deck(vdd, code, level, release, end):
-    """The found code held, and the tank held at level by a stiff source until release."""
-    text = f"sailclock tank step\n{header()}"
-    text += supply("mac", "vdd_mac") + clock("mac", "clk_mac", 1e-9)
-    text += macro("vdd_mac") + spine("mac", "mac_out")
-    text += held(code, "vdd_mac") + kit("buf_2", "bcmp", {"A": "cmp_out", "X": "cmp_out_log"}, "vdd_mac")
-    text += "Rcmp cmp_clk 0 1k\nVpd pd_src 0 0\nRpd pd_src pd_in 50\n"
-    text += kit("buf_2", "bpd", {"A": "pd_in", "X": "pd"}, "vdd_mac")
-
-    # Bench switch from a stiff source onto the tank, opened at release
-    text += f"Vhold hold 0 {level}\nShold hold xmac.tank hold_on 0 tank_hold\n"
-    text += f"Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 50e-12} 0)\n"
-    text += ".model tank_hold sw(vt=0.5 vh=0.2 ron=0.1 roff=1e12)\n"
-    text += ".save " + " ".join(STEP_COLUMNS.values()) + " v(trim0) v(trim1) v(trim2) v(trim3)\n"
-    text += held_run(10e-12, end, "step", STEP_COLUMNS)
-    return text
-
-
 def held_code(found, vdd, code, name):
     """Check that a deck ended with the trim pins at code."""
     levels = [found[f"held{bit}"] for bit in range(4)]
@@ -344,28 +379,29 @@ def held_code(found, vdd, code, name):
         raise BenchError(f"{name}: the trim pins ended at code {held}, not {code}")
 
 
-def tank_tau(folder, vdd, code, calibrated, filter_tau):
-    """Time constant of the tank's return to its balance after a step above its calibrated level."""
-    level = calibrated + STEP_SIZE * vdd
-    end = STEP_RELEASE + STEP_RECORD
-    held_code(run_spice(folder, "step", step_deck(vdd, code, level, STEP_RELEASE, end)), vdd, code, "step")
-    record = measure.load(folder / "step.txt")
-    start = STEP_RELEASE + max(1, math.ceil(FILTER_TAUS * filter_tau / PERIOD)) * PERIOD
+def tank_tau(record, release, filter_tau):
+    """Time constant of the tank's return to its balance after the release of the step."""
+    end = record["time"][-1]
+    start = release + max(1, math.ceil(FILTER_TAUS * filter_tau / PERIOD)) * PERIOD
     tau = measure.tank_time_constant(record["time"], record["tank"], start, PERIOD)
     if tau is None:
-        raise BenchError("the tank's time constant could not be fitted from the step deck")
+        raise BenchError("the tank's time constant could not be fitted from the measured deck")
     log(f"tank time constant {tau * 1e9:.1f} ns, fitted from {start * 1e9:.0f} ns to {end * 1e9:.0f} ns")
     if end - start < FIT_TAUS * tau:
-        raise BenchError(f"the step deck's fit window is shorter than {FIT_TAUS} time constants of {tau * 1e9:.1f} ns")
+        raise BenchError(f"the measured deck's fit window is shorter than {FIT_TAUS} time constants of {tau * 1e9:.1f} ns")
     return tau
 
 
-def settling_figures(tau, filter_tau, settle):
-    """The waits that this corner's time constants need, against those the bench runs."""
+def settling_figures(tau, filter_tau, settle, settled):
+    """The waits that this corner's time constants need, against those the bench runs, and the
+    time from the tank's release to the measured window in time constants."""
     needed = settle_cycles(tau, filter_tau)
     log(f"this corner needs SETTLE = {needed}, the bench runs {settle}")
+    if settled < 3 * tau or settled < SETTLING:
+        raise BenchError(f"the measured window starts {settled * 1e9:.0f} ns after the tank's release, less than "
+                         f"three time constants of {tau * 1e9:.1f} ns or the {SETTLING * 1e9:.0f} ns of the slowest corner")
     return {"tank_tau_ns": tau * 1e9, "filter_tau_ns": filter_tau * 1e9, "settle_needed": needed,
-            "settle_margin": settle - needed, "settling_taus": SETTLING / tau}
+            "settle_margin": settle - needed, "settling_taus": settled / tau}
 
 
 def figures(text):
@@ -387,7 +423,8 @@ def main():
         raise BenchError(f"rtl/sailclock_cal.sv declares {netlist.rtl_defaults()}, the bench derives SETTLE = {SETTLE}, "
                          f"RECOVER = {RECOVER}")
     settle = int(os.environ.get("SAILCLOCK_SETTLE", str(SETTLE)))
-    full_search = os.environ.get("SIGNOFF_PROCESS", "tt") == "tt"
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    full_search = process == "tt"
     log(f"corner {os.environ.get('SIGNOFF_CORNER')} vdd {vdd} settle {settle}")
     from benches.model import model as behavioural
     model_folder = folder / "model"
@@ -395,41 +432,23 @@ def main():
     parameters = model_folder / "sailclock_params.svh"
     characterised = behavioural.characterise_blocks(model_folder, vdd)
     behavioural.write_parameters(characterised, vdd, parameters)
+    pool = ThreadPoolExecutor(PARALLEL)
 
+    search = None
     if full_search:
-        # Calibrate on transistors, settle at least three tank time constants, measure 20 cycles
+        # At typical the search runs on transistors too, beside the held-code decks, and must find
+        # the model's code. Its only figure is the code, so it leaves out the reference and the probe
+        # and takes a 10 ps step (doc/failures.rst).
         compile_search(folder, settle)
         waits = search_waits(settle)
         search_end = 60e-9 + (sum(waits) + 2 * len(waits)) * CAL_PERIOD
-        end = search_end + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
-        found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, search_end - 250e-9))
-        code = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
-        log(f"search done at {found['t_done'] * 1e9:.1f} ns with code {code}")
-        modelled = behavioural.run_model(model_folder, parameters, [f"+code={code}"])
-        model_saving = modelled["saving_at_code_pct"]
-    else:
-        # Search on the model, then hold its code on transistors from its settled tank
-        modelled = behavioural.run_model(model_folder, parameters)
-        code = int(modelled["trim_code"])
-        model_saving = modelled["saving_model_pct"]
-        log(f"model search found code {code}, tank {modelled['tank_settled_v']:.4f} V")
-        end = 5e-9 + SETTLING + (MEASURED_CYCLES + 2) * PERIOD
-        found = run_spice(folder, "calibrate", calibrate_deck(vdd, end, 0.0, code, modelled["tank_settled_v"]))
-        kept = sum((found[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
-        if kept != code:
-            raise BenchError(f"the transistor deck held code {kept}, not the model's {code}")
-    start = found["t_done"] + SETTLING
-    if start + (MEASURED_CYCLES + 1) * PERIOD > end:
-        raise BenchError(f"the search ended at {found['t_done'] * 1e9:.1f} ns, too late for the measured window")
-    capacitance = -found["probe_current"] / PROBE_SLOPE
-    log(f"tank capacitance {capacitance * 1e12:.2f} pF")
-    active = run_measure([str(folder / "calibrate.txt"), "--vdd", str(vdd), "--start", str(start),
-                          "--cycles", str(MEASURED_CYCLES), "--code", str(code), "--tank-farad", str(capacitance)])
-    active["model_gap_pp"] = model_saving - active["saving_pct"]
-    active["model_saving_pct"] = model_saving
-    active["model_trim_code"] = modelled["trim_code"]
-    active["model_tank_error_pct"] = modelled["tank_error_pct"]
-    active["full_search"] = int(full_search)
+        search = pool.submit(run_spice, folder, "search", search_deck(vdd, search_end, SEARCH_STEP))
+
+    # Search on the model, then hold its code on transistors
+    modelled = behavioural.run_model(model_folder, parameters)
+    code = int(modelled["trim_code"])
+    tank = modelled["tank_settled_v"]
+    log(f"model search found code {code}, tank {tank:.4f} V")
 
     # Search as the stock flow synthesises it, for the power-down deck
     kit_spice = f"{os.environ['PDK_ROOT']}/{KIT_CELLS}"
@@ -437,44 +456,78 @@ def main():
     netlist.check_registers(verilog)
     gates = netlist.to_spice(verilog, folder / "sailclock_cal_gates.spice", kit_spice)
 
-    # Power-down current with the search's gate-level netlist holding the code, both clocks running
-    # Nothing switches fast in power-down, so a 50 ps step is taken.
-    held_code(run_spice(folder, "down", wake_deck(vdd, code, active["tank_v"], 2e-9, None, DOWN_SETTLE + DOWN_RECORD, "down",
-                                              gates, 50e-12)), vdd, code, "down")
-    down = run_measure([str(folder / "down.txt"), "--vdd", str(vdd), "--mode", "down",
-                        "--pd-start", str(DOWN_SETTLE), "--pd-end", str(DOWN_SETTLE + DOWN_RECORD)])
-    log(f"power-down current {down['pd_current_ua']:.2f} uA")
-
+    # The decks that hold the code, side by side
+    end = STEP_RELEASE + STEP_RECORD
+    jobs = {"measured": pool.submit(run_spice, folder, "measured", measured_deck(vdd, code, tank + STEP_SIZE * vdd, STEP_RELEASE, end)),
+            "reference": pool.submit(run_spice, folder, "reference", reference_deck(vdd, REFERENCE_START + (MEASURED_CYCLES + 2) * PERIOD)),
+            "probe": pool.submit(run_spice, folder, "probe", probe_deck(vdd))}
+    # Power-down current with the search's gate-level netlist holding the code, both clocks running,
+    # where the specification sets it. Nothing switches fast in power-down, so a 50 ps step is taken.
+    if process == "ff":
+        jobs["down"] = pool.submit(run_spice, folder, "down", wake_deck(vdd, code, tank, 2e-9, None, DOWN_SETTLE + DOWN_RECORD,
+                                                                        "down", gates, 50e-12))
     # Power down for 100 ns with both clocks running, then release just after a rise of clk_in,
     # 300 ps before its fall, and in its low phase
     pd_start = 31.2e-9
-    wakes = []
-    for index, phase in enumerate((100e-12, PERIOD / 2 - 300e-12, PERIOD / 2 + 500e-12)):
-        release = 131e-9 + phase
+    releases = [131e-9 + phase for phase in (100e-12, PERIOD / 2 - 300e-12, PERIOD / 2 + 500e-12)]
+    for index, release in enumerate(releases):
         name = f"wake{index}"
-        held_code(run_spice(folder, name, wake_deck(vdd, code, active["tank_v"], pd_start, release, release + 120e-9, name)),
-                  vdd, code, name)
-        figures = run_measure([str(folder / f"{name}.txt"), "--vdd", str(vdd), "--mode", "wake",
-                               "--pd-start", str(pd_start + 60e-9), "--pd-end", str(release - 1e-9), "--release", str(release)])
-        log(f"release at {phase * 1e12:.0f} ps after a rise of clk_in: wake {figures['wake_ns']:.2f} ns")
-        wakes.append(figures)
-    sleep = dict(wakes[0])
-    sleep.update(down)
+        jobs[name] = pool.submit(run_spice, folder, name, wake_deck(vdd, code, tank, pd_start, release, release + 120e-9, name))
+    found = {name: job.result() for name, job in jobs.items()}
+    for name in ("measured", "down", "wake0", "wake1", "wake2"):
+        if name in found:
+            held_code(found[name], vdd, code, name)
 
-    # Fit the tank's time constant from a step above its calibrated level, at the found code
-    tau = tank_tau(folder, vdd, code, active["tank_v"], characterised["tau_filter"])
-    sleep.update(settling_figures(tau, characterised["tau_filter"], settle))
-    sleep["wake_ns"] = max(figures["wake_ns"] for figures in wakes)
-    sleep["wake_ok"] = min(figures["wake_ok"] for figures in wakes)
-    for index, figures in enumerate(wakes):
-        sleep[f"wake{index}_ns"] = figures["wake_ns"]
+    # The transistor search's code against the model's
+    result = {"model_trim_code": code, "full_search": int(full_search)}
+    if search is not None:
+        searched = search.result()
+        transistor_code = sum((searched[f"code{bit}"] > vdd / 2) << bit for bit in range(4))
+        log(f"transistor search done at {searched['t_done'] * 1e9:.1f} ns with code {transistor_code}")
+        result.update(search_code=transistor_code, search_agrees=int(transistor_code == code), t_done_ns=searched["t_done"] * 1e9)
+        if transistor_code != code:
+            # Measure at the code that the transistors found
+            log(f"the transistor search found code {transistor_code}, the model {code}: the measured deck runs again")
+            code = transistor_code
+            rerun = run_spice(folder, "measured", measured_deck(vdd, code, tank + STEP_SIZE * vdd, STEP_RELEASE, end))
+            held_code(rerun, vdd, code, "measured")
+    modelled_at_code = behavioural.run_model(model_folder, parameters, [f"+code={code}"])
+
+    # Figures of the measured window, the record's last cycles
+    capacitance = -found["probe"]["probe_current"] / PROBE_SLOPE
+    log(f"tank capacitance {capacitance * 1e12:.2f} pF")
+    start = end - (MEASURED_CYCLES + 2) * PERIOD
+    active = run_measure([str(folder / "measured.txt"), "--vdd", str(vdd), "--start", str(start),
+                          "--cycles", str(MEASURED_CYCLES), "--code", str(code), "--tank-farad", str(capacitance),
+                          "--reference", str(folder / "reference.txt"), "--reference-start", str(REFERENCE_START)])
+    model_saving = modelled_at_code["saving_at_code_pct"]
+    active["model_gap_pp"] = model_saving - active["saving_pct"]
+    active["model_saving_pct"] = model_saving
+    active["model_tank_error_pct"] = modelled["tank_error_pct"]
+    result.update(active)
+
+    # Tank time constant from the same record
+    tau = tank_tau(measure.load(folder / "measured.txt"), STEP_RELEASE, characterised["tau_filter"])
+    result.update(settling_figures(tau, characterised["tau_filter"], settle, start - STEP_RELEASE))
+
+    if "down" in found:
+        down = run_measure([str(folder / "down.txt"), "--vdd", str(vdd), "--mode", "down",
+                            "--pd-start", str(DOWN_SETTLE), "--pd-end", str(DOWN_SETTLE + DOWN_RECORD)])
+        log(f"power-down current {down['pd_current_ua']:.2f} uA")
+        result.update(down)
+    wakes = []
+    for index, release in enumerate(releases):
+        figures = run_measure([str(folder / f"wake{index}.txt"), "--vdd", str(vdd), "--mode", "wake",
+                               "--pd-start", str(pd_start + 60e-9), "--pd-end", str(release - 1e-9), "--release", str(release)])
+        log(f"release {(release - 131e-9) * 1e12:.0f} ps after a rise of clk_in: wake {figures['wake_ns']:.2f} ns")
+        wakes.append(figures)
+        result[f"wake{index}_ns"] = figures["wake_ns"]
+    result["wake_ns"] = max(figures["wake_ns"] for figures in wakes)
+    result["wake_ok"] = min(figures["wake_ok"] for figures in wakes)
 
     # Report
-    result = dict(active)
-    result.update(sleep)
     result["trim_code"] = code
     result["tank_pf"] = capacitance * 1e12
-    result["t_done_ns"] = found["t_done"] * 1e9
     result["slew_match_pct"] = 100 * (result["ref_slew_ps"] / result["slew_ps"] - 1)
     report(result)
     return 0
