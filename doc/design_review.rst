@@ -231,8 +231,9 @@ rebuilt.
      - yes
    * - R30
      - The tank's time constant was fitted inside the step deck's own start-up
-     - The step deck loads the code and runs ten cycles before the step, and
-       the fit starts there; SETTLE follows the slowest corner as measured
+     - The measured deck loads the code and runs ten cycles before it
+       releases the tank 3% above its balance, and the fit starts three filter
+       time constants later; SETTLE follows the slowest corner as measured
      - tank_tau_ns printed by the macro bench at four corners
      - yes
    * - R31

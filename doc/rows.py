@@ -53,7 +53,9 @@ def fails(row, value):
 
 def cell(row, corner, values):
     """A row's worst value at one corner, marked when it fails, or why there is none."""
-    if corner not in row.get("corners", CORNERS):
+    # A mismatch row with no corners of its own runs at the typical corner only
+    corners = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
+    if corner not in corners:
         return "-"
     if not values:
         return "not measured (fails)"
