@@ -224,16 +224,14 @@ the window grows with the code as well.
 Results
 -------
 
-From this CI run (``signoff run signoff/sailclock.toml``, macro bench,
-extracted core) at ss_m40C_1v62, ss_100C_1v62 and ff_100C_1v98, where the
-model's search chose the code that the transistor deck then held. At
-tt_27C_1v80 the bench's transistor search deck ran past its time-out, and (1)
-marks figures from the bench's held-code deck at code 9, the code that this CI
-run's model bench found there, run alone outside CI at a 5 ps step; a dash
-marks a figure that run did not make.
+From the clean ``.ci/run`` of commit d9f7d55 (``signoff run
+signoff/sailclock.toml``, macro bench, extracted core). At tt_27C_1v80 the
+search ran on transistors and found code 9, the model's; at the other corners
+the deck held the model's code. The power-down deck runs at ff_100C_1v98 only,
+and a dash marks a figure that this run did not make.
 
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Figure                           | tt_27C_1v80 (1)| ss_m40C_1v62     | ss_100C_1v62     | ff_100C_1v98     |
+| Figure                           | tt_27C_1v80    | ss_m40C_1v62     | ss_100C_1v62     | ff_100C_1v98     |
 +==================================+================+==================+==================+==================+
 | Energy a cycle, macro            | 6.54 pJ        | 5.16 pJ          | 5.29 pJ          | 8.16 pJ          |
 +----------------------------------+----------------+------------------+------------------+------------------+
@@ -253,37 +251,38 @@ marks a figure that run did not make.
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Duty at the far end              | 49.6%          | 50.3%            | 48.7%            | 49.4%            |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Trim code (model's search)       | 9 (held)       | 9                | 8                | 10               |
+| Trim code                        | 9 (searched)   | 9                | 8                | 10               |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Tank from mid-rail               | -0.30%         | +0.73%           | -0.43%           | -0.69%           |
+| Tank from mid-rail               | -0.30%         | +0.77%           | -0.43%           | -0.69%           |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Tank capacitance with wiring     | -              | 23.46 pF         | 23.46 pF         | 18.62 pF         |
+| Tank capacitance with wiring     | 20.97 pF       | 23.46 pF         | 23.46 pF         | 18.62 pF         |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Charge pushed back a cycle       | 56 fC          | 27 fC            | 47 fC            | 63 fC            |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Overshoot at the far end         | 69 mV          | 48 mV            | 56 mV            | 82 mV            |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Wake-up, three release phases    | -              | 3.1, 4.5, 3.7 ns | 3.0, 4.4, 3.6 ns | 2.5, 3.9, 3.1 ns |
+| Wake-up, three release phases    | 2.7, 4.1, 3.3 ns | 3.1, 4.5, 3.7 ns | 3.0, 4.4, 3.6 ns | 2.5, 3.9, 3.1 ns |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Power-down current               | -              | 4.20 uA          | 4.14 uA          | 8.58 uA          |
+| Power-down current               | -              | -                | -                | 8.56 uA          |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Tank time constant               | -              | 152.6 ns         | 89.6 ns          | 56.8 ns          |
+| Tank time constant               | 77.4 ns        | 148.2 ns         | 89.0 ns          | 56.8 ns          |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| SETTLE needed (bench ran 66)     | -              | 70               | 43               | 28               |
+| SETTLE needed (bench ran 70)     | 37             | 68               | 43               | 28               |
 +----------------------------------+----------------+------------------+------------------+------------------+
 | Active power                     | 3.27 mW        | 2.58 mW          | 2.65 mW          | 4.08 mW          |
 +----------------------------------+----------------+------------------+------------------+------------------+
-| Model's saving less transistors  | -              | -0.29 pp         | -0.24 pp         | -0.17 pp         |
+| Model's saving less transistors  | -0.25 pp       | -0.30 pp         | -0.24 pp         | -0.17 pp         |
 +----------------------------------+----------------+------------------+------------------+------------------+
 
 The wake-up deck starts from the calibrated tank and the found code, holds pd
 for 100 ns with clk_in and cal_clk running, and releases it 100 ps after a rise
 of clk_in, 300 ps before its fall, and 500 ps into its low phase. Wake-up ends
 at the first output edge from which 20 cycles meet the slew limit with the tank
-within 10% of VDD of mid-rail. The time constant comes from the step deck: the
-code is loaded, a bench switch holds the tank 3% of VDD above its calibrated
-level for ten more cycles, and the fit of the per-period means starts three
-filter time constants after the release, on a 10 ps step, over the 722 to 750 ns that follow.
+within 10% of VDD of mid-rail. The time constant comes from the measured deck:
+the code is loaded, a bench switch holds the tank 3% of VDD above the model's
+balance for ten more cycles, the fit of the per-period means starts three
+filter time constants after the release, on a 5 ps step, and the last 20 cycles
+of the same 825 ns record are the measured window.
 At ss_m40C_1v62 the bench settled 2.83 time constants before its measured
 window and printed a need of SETTLE = 70 against the 66 it ran; both have
 since been derived from the 152.6 ns (see "Modes"), and no CI run has used

@@ -615,3 +615,16 @@ cut that to 20 minutes and left the start-up time within 1 ps, but it moved
 the first decision's drift from -0.011% to +0.389% of VDD, past the row's
 0.2%, so the default tolerance stays (scratch bench on the start-up deck, both
 runs side by side, schematic blocks and extracted core).
+
+Start-up drift read from one period
+-----------------------------------
+
+In the clean CI run of d9f7d55 the start-up bench gave a drift of +0.196% of
+VDD over the first bit's wait at ff_100C_1v98, against the row's 0.2%, and
+-0.012 to +0.001% at the other corners. The tank had settled long before. The
+bench compares the tank's mean over the one clk_in period before the strobe
+with the mean one wait earlier, and the deck's 1 ns maximum step scatters a
+single period's mean by about 2 mV at that corner (20 ns means from 18.1 to
+21.7 us lay between 0.956 and 0.960 V at code 8). Not mended yet: the mean
+should span more periods, or the clocked part a finer step, and no run has
+tried either.
