@@ -325,15 +325,14 @@ Start-up
 
 From power-on, hold pd high for 18 us. The start-up bench ramps the supply from
 0 V in 1 us with pd held, and the precharge brings the tank to mid-rail through
-the divider. The tank is within 10% of VDD of mid-rail after 5.6 us at tt,
-6.6 us at ss_m40C_1v62, 7.0 us at ss_100C_1v62 and 4.7 us at ff_100C_1v98
-(``signoff run``, startup bench, extracted core, the release's clean CI run;
-in this CI run the bench ran past its 30-minute time-out at every corner, see
-``signoff/pending``; 0.1 to 0.2 us later than on
-the schematic core, which carried no wiring on the tank). On the schematic core
-the tank was within 1% after at most 16.0 us. After the release the search waits
-RECOVER cycles before its first strobe, and the tank moves by at most 0.03%
-of VDD over the first bit's wait (same run). clk_in
+the divider. The tank is within 10% of VDD of mid-rail after 5.98 us at tt,
+7.09 us at ss_m40C_1v62, 7.55 us at ss_100C_1v62 and 4.97 us at ff_100C_1v98
+(``signoff run``, startup bench, extracted core, the clean CI run of d9f7d55,
+whose record ends eight cycles after the search's first strobe). After the
+release the search waits RECOVER cycles before its first strobe, and the tank
+moves by -0.012 to +0.001% of VDD over the first bit's wait at tt and the two
+ss corners, and by +0.196% at ff_100C_1v98, where the deck's 1 ns step scatters
+a one-period mean (same run; see "Known issues" in the README). clk_in
 is held low in that bench until the release.
 
 .. image:: edges_tt.png
