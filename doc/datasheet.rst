@@ -332,7 +332,7 @@ whose record ends eight cycles after the search's first strobe). After the
 release the search waits RECOVER cycles before its first strobe, and the tank
 moves by -0.012 to +0.001% of VDD over the first bit's wait at tt and the two
 ss corners, and by +0.196% at ff_100C_1v98, where the deck's 1 ns step scatters
-a one-period mean (same run; see "Known issues" in the README). clk_in
+a one-period mean (same run, and the failure "Start-up drift read from one period"). clk_in
 is held low in that bench until the release.
 
 .. image:: edges_tt.png
