@@ -109,9 +109,10 @@ waits, strobes the comparator once and keeps the bit, or clears it when the
 filtered tank is above the comparator's reference. The waits are 70, 60, 49
 and 39 cycles of cal_clk (SETTLE = 70, then 0.85, 0.7 and 0.55 of it), so that
 a step of 2^bit LSB settles to 0.1 LSB behind the filter with the slowest tank
-time constant measured, 152.6 ns at ss_m40C_1v62 (macro bench's step deck,
-this CI run; the bench prints each corner's time constant and the SETTLE that
-it needs, see Results). A search therefore takes 2.3 us.
+time constant measured, 152.6 ns at ss_m40C_1v62 (macro bench's step deck in
+the clean CI run of 1a7dc64; the measured deck of the clean CI run of d9f7d55
+gave 148.2 ns and a need of SETTLE = 68, see Results). A search therefore
+takes 2.3 us.
 
 The search rounds. The comparator reads a tap of the divider 0.625% of VDD
 above vmid, half of a trim step, with its own 2 pF against the strobe's
@@ -283,11 +284,9 @@ the code is loaded, a bench switch holds the tank 3% of VDD above the model's
 balance for ten more cycles, the fit of the per-period means starts three
 filter time constants after the release, on a 5 ps step, and the last 20 cycles
 of the same 825 ns record are the measured window.
-At ss_m40C_1v62 the bench settled 2.83 time constants before its measured
-window and printed a need of SETTLE = 70 against the 66 it ran; both have
-since been derived from the 152.6 ns (see "Modes"), and no CI run has used
-them yet. The tank capacitance is read from a copy of the core, with its
-switches off, whose tank is ramped at the end of the record.
+The window starts 756 ns after the release, 5.1 time constants at
+ss_m40C_1v62 and more at the other corners (same run). The tank capacitance is read from a copy of the core in a deck of its own,
+with its switches off and its tank on a ramp.
 
 Power-down budget
 -----------------
