@@ -13,7 +13,7 @@ CORNER = $(C)_$(subst -,m,$(T))C_$(subst .,v,$(V))
 
 include benches/macro/cosim.mk
 
-.PHONY: all gds typ corner wake reference check test signoff sweep crossings trim energy cal model-params layout clean
+.PHONY: all gds typ corner wake reference check test signoff sweep crossings trim drive energy cal model-params layout clean
 
 all: build/cosim/cal.vvp gds
 
@@ -56,7 +56,12 @@ CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 trim: gds
 	$(SIGNOFF) sim $(CONFIG) pulsegen --corner tt_27C_1v80,ss_m40C_1v62,ss_100C_1v62,ff_100C_1v98 --at code=$(CODES) -j 3 --out build/trim/corners
 	$(SIGNOFF) sim signoff/crossings.toml pulsegen --corner $(CROSSINGS) --at code=$(CODES) -j 3 --out build/trim/crossings
-	$(PYTHON) doc/trim_table.py build/trim/corners build/trim/crossings --run "\`\`make trim\`\` (the pulse-generator bench at every code, schematic pulse generator and pre-driver, extracted core)"
+	$(PYTHON) doc/trim_table.py build/trim/corners build/trim/crossings --run "\`\`make trim\`\` (the pulse-generator bench at every code, schematic pulse generator, extracted core with its pre-driver)"
+
+# Energy of each block group and the timing of the gate nets, code held, at the corner given as for
+# make corner; the tank is let go at 25 ns and its share of the spine's charge printed
+drive: gds
+	$(PYTHON) benches/sweep/drive.py --corner $(CORNER) --release
 
 # Pulse generator energy a cycle by sub-block, at typical
 energy: gds

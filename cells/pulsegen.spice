@@ -49,10 +49,10 @@ Xslave_loop slave_hold slave clk_b clk vdd vss pass
 .ends
 
 * Trim load, a channel that forms while its bit is low
-* L = 0.36 um gives about 1.3 fF of channel against 0.2 fF of overlap, so an idle load adds little
+* L = 0.345 um gives about 1.25 fF of channel against 0.2 fF of overlap, so an idle load adds little
 * fixed delay, and one load moves the tank by 1.0 to 1.5% of VDD at the corners' balance codes.
 .subckt trim_load gate bit vss
-XM bit gate bit vss sky130_fd_pr__nfet_01v8 L=0.36 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM bit gate bit vss sky130_fd_pr__nfet_01v8 L=0.345 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * Front gate
@@ -93,7 +93,7 @@ Xline9 line8 line9 vdd vss inv
 * Trimmed start of the falling window
 * clock_front_b rises with the falling clk. The stacked pull-down discharges trimmed through the loads
 * whose bit is low, so each code adds the same delay and bit i weighs 2^i by construction. Each bit's
-* loads take their channel charge from a local buffer scaled with their number, not from the pin. Five loads are
+* loads take their channel charge from a local buffer scaled with their number, not from the pin. Six loads are
 * always on, which centres the untrimmed balance of the four corners in the range.
 XPs trimmed clock_front_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * The stack's current sets the ramp. Four devices of 0.84 by 0.15 um in series have the strength of two
@@ -112,6 +112,7 @@ Xpad2 trimmed vss vss trim_load
 Xpad3 trimmed vss vss trim_load
 Xpad4 trimmed vss vss trim_load
 Xpad5 trimmed vss vss trim_load
+Xpad6 trimmed vss vss trim_load
 Xbit0_n1 bit0_b trim0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbit0_p1 bit0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbit0_n2 bit0 bit0_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of pull-down a load, so every load sees the same source

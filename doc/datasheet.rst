@@ -510,77 +510,117 @@ Layout
 
 .. image:: core_layout.png
 
-The drawn core, ``sailclock_core``, holds the last stage, the transmission gate,
-the tank and the precharge switches in 164.6 by 156.6 um (25,782 um2, the area
-figure of ``signoff run signoff/core.toml``). The tank
-is 20 units of 22.2 um cap_mim_m3_1 in a 5 by 4 array inside a ring of 22
-dummy units, whose top plates are tied to the bottom plate. The bottom plates
-are one metal-3 sheet on vss, and the units' top plates are one metal-4 sheet.
-The transistors sit above the middle of the array:
+The drawn core, ``sailclock_core``, holds the pre-driver, the last stage, the
+transmission gate, the tank and the precharge switches in 117.8 by 109.5 um
+(12,894 um2, the area figure of ``signoff run signoff/core.toml``). It was
+164.6 by 156.6 um (25,776 um2) with the tank's ring of 22 dummy units, which
+is gone, because nothing matches against the tank and no rule that the kit's
+DRC decks run needs a dummy. The tank is 20 units of 22.2 um cap_mim_m3_1 in
+a 5 by 4 array. The bottom plates are one metal-3 sheet on vss, and the
+units' top plates are one metal-4 sheet. The transistors sit in one double
+row above the array:
 
 .. image:: core_layout_detail.png
 
-The pull-up (30 fingers of 5.2 um) stands in the well above the output rail and
-the pull-down (10 fingers of 4.7 um) hangs below it. Each device's strips
-alternate between drain and source, so every inner strip is shared by two
-fingers. The drains join a metal-2 band over the half of each finger next to
-the output rail, and the sources a band over the outer half. Gate bars close
-both ends of the fingers and are joined by a metal-1 strap on the left. The
-switch halves stand to the right of the last stage on the same output rail,
-with their tank side on metal 3 under the tank bus, which runs on metal 4
-straight down into the units' sheet. The precharge switches stand beside the
-bus.
+From left to right the row holds the precharge switches in a well of their
+own, the pre-driver's up and dn stages (dn1, dn2, up1, up_shut, up2, dn3),
+the pull-up over the pull-down, the switch halves, and the window stages (f2,
+f1, r1). Each chain stands beside the device it drives, so the gate nets
+carry 32.4 fF (up_n), 12.5 fF (dn), 5.5 fF (win_r) and 6.9 fF (win_fb) of
+extracted wiring, most of it the devices' own straps. The chains' PMOS sit in
+two wells on vdd_pre, the pre-driver's own supply, so that the bench meters
+them apart. The pull-up (30 fingers of 5.2 um) stands in the well above the
+output rail and the pull-down (10 fingers of 4.7 um) hangs below it. Each
+device's strips alternate between drain and source, and the drains join a
+metal-2 band over the half of each finger next to the output rail. The
+switch's tank side is on metal 3 under the tank bus, which runs on metal 4
+straight down into the units' sheet.
 
-+------------+--------+---------------------------------------------------+
-| Port       | Metal  | Place                                             |
-+============+========+===================================================+
-| up_n, dn   | 1      | gate straps left of the pull-up and pull-down     |
-+------------+--------+---------------------------------------------------+
-| win_fb,    | 1      | gate straps left of the switch's pfet and nfet    |
-| win_r      |        |                                                   |
-+------------+--------+---------------------------------------------------+
-| pre_b, pre | 1      | gate bars of the precharge pfet and nfet          |
-+------------+--------+---------------------------------------------------+
-| out        | 3      | left end of the output rail                       |
-+------------+--------+---------------------------------------------------+
-| tank       | 4      | tank bus over the switch                          |
-+------------+--------+---------------------------------------------------+
-| vmid       | 1      | stub right of the precharge switches              |
-+------------+--------+---------------------------------------------------+
-| vdd        | 3      | rail over the pull-up's sources and the well tap  |
-+------------+--------+---------------------------------------------------+
-| vss        | 3      | rail over the pull-down's sources and the         |
-|            |        | substrate tap, joined to the bottom-plate sheet   |
-+------------+--------+---------------------------------------------------+
+The top edge is the pre-driver edge. The pulse generator abuts it in the
+macro's floorplan, so that its eight outputs reach the chains' inputs in
+about 15 um, and only clk_in, pd and the static trim bits cross a long wire:
 
-The rails are sized for the peak currents of the core bench
-(``signoff run signoff/core.toml``, extracted core, ff_100C_1v98):
+.. code-block:: text
 
-+----------------+--------+-------+------------+
-| Rail           | Metal  | Width | Peak       |
-+================+========+=======+============+
-| out            | 3      | 5.8 um| 23 mA      |
-+----------------+--------+-------+------------+
-| vdd            | 3      | 3.7 um| 27 mA      |
-+----------------+--------+-------+------------+
-| vss            | 3      | 5.7 um| 20 mA      |
-+----------------+--------+-------+------------+
-| tank bus       | 4      | 5.9 um| 5 mA       |
-+----------------+--------+-------+------------+
+          clk_in  pd  trim0..3
+             |     |     |
+   +---------v-----v-----v-------------------+
+   |            pulse generator              |
+   +--+---+---+---+---+---+---+---+----------+   up_cmd dn_cmd open_r open_fb
+   |  |   |   |   |   |   |   |   |          |   up_shut dn_shut pre pre_b
+   |  pre-driver edge (metal 2 pins)         |
+   |  precharge | up, dn stages | pull-up    |
+   |            |               | pull-down  | switch | window stages
+   +-----------------------------------------+
+   |                                         |
+   |          tank, 5 x 4 units              |  sense blocks beside the tank
+   |                                         |
+   +-----------------------------------------+
+
+Until the pulse generator is drawn, each of its outputs carries an estimate of
+1.5 fF for its 15 um in the pulse generator, and the core's extraction carries
+the rest of each wire.
+
++------------------------+--------+---------------------------------------------+
+| Port                   | Metal  | Place                                       |
++========================+========+=============================================+
+| up_cmd, dn_cmd,        | 2      | top edge, over the input of each chain      |
+| open_r, open_fb        |        |                                             |
++------------------------+--------+---------------------------------------------+
+| up_shut, dn_shut       | 2      | top edge, from the stages that make them    |
++------------------------+--------+---------------------------------------------+
+| pre, pre_b             | 2      | top edge, routed to the precharge's gates   |
++------------------------+--------+---------------------------------------------+
+| vdd_pre                | 1      | rail along the top edge                     |
++------------------------+--------+---------------------------------------------+
+| up_n, dn, win_r, win_fb| 1      | gate straps, for probing only               |
++------------------------+--------+---------------------------------------------+
+| out                    | 3      | left end of the output rail                 |
++------------------------+--------+---------------------------------------------+
+| tank                   | 4      | tank bus over the switch                    |
++------------------------+--------+---------------------------------------------+
+| vmid                   | 1      | stub left of the precharge switches         |
++------------------------+--------+---------------------------------------------+
+| vdd                    | 3      | rail over the pull-up's sources and the tap |
++------------------------+--------+---------------------------------------------+
+| vss                    | 3      | rail over the pull-down's sources, joined   |
+|                        |        | to the bottom-plate sheet                   |
++------------------------+--------+---------------------------------------------+
+
+The out rail is sized for its rms current and the other rails for their peak
+currents, from the core bench and the held-code deck at ff_100C_1v98
+(extracted core):
+
++----------------+--------+-------+--------------------------------+
+| Rail           | Metal  | Width | Current                        |
++================+========+=======+================================+
+| out            | 3      | 2 um  | 5.8 mA rms, 23 mA peak         |
++----------------+--------+-------+--------------------------------+
+| vdd            | 3      | 4.3 um| 27 mA peak                     |
++----------------+--------+-------+--------------------------------+
+| vss            | 3      | 5.5 um| 20 mA peak                     |
++----------------+--------+-------+--------------------------------+
+| tank bus       | 4      | 5.9 um| 5 mA peak                      |
++----------------+--------+-------+--------------------------------+
+
+The kit's technology LEF allows 14.9 mA/um rms on metal 3 at 90 C. The out
+rail keeps 2 um from the vdd rail, but its extracted capacitance is still
+68.6 fF, 35.9 fF of it to vdd, because most of it lies between the pull-up's
+own drain and source strips.
 
 ``make layout`` draws the core (``layout/core.py``), runs ``signoff run
 signoff/core.toml`` and writes the two pictures (``layout/picture.py``). That
 run checks the kit's KLayout rules and Magic's full rules (no errors), matches
-the layout against ``cells/core.spice`` with netgen, and runs the core bench
-(``benches/blocks/core.sp``), which drives the extracted core from the pulse
-generator and pre-driver into the spine at code 8:
+the layout against ``cells/core.spice`` with netgen (43 devices), and runs the
+core bench (``benches/blocks/core.sp``), which drives the extracted core from
+the pulse generator into the spine at code 8:
 
 +-----------------------+-------------+-------------+-------------+-------------+
 | Core bench            | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +=======================+=============+=============+=============+=============+
-| Slew rise / fall      | 146 / 141 ps| 195 / 167 ps| 181 / 188 ps| 127 / 139 ps|
+| Slew rise / fall      | 151 / 138 ps| 195 / 163 ps| 191 / 185 ps| 134 / 139 ps|
 +-----------------------+-------------+-------------+-------------+-------------+
-| Duty at the far end   | 50.8%       | 52.4%       | 49.6%       | 50.3%       |
+| Duty at the far end   | 50.1%       | 51.2%       | 49.2%       | 49.9%       |
 +-----------------------+-------------+-------------+-------------+-------------+
 
 Known limits of this cut

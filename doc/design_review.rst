@@ -191,8 +191,7 @@ Review of the release and of the revised timing plan
 These findings came from a review of the release (logs of a clean CI run,
 waveforms of the pulse-generator bench at ss_m40C_1v62 and a metered copy of
 the tt deck) and of the revised timing and trim plan. Severity follows the
-review. R29 and R32 to R35 belong to the drive half and are listed when it is
-rebuilt.
+review.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +228,18 @@ rebuilt.
        the pull-down's driver one stage longer
      - Row pulsegen_duty at codes 0, 7, 8 and 15, four corners; duty row
      - yes
+   * - R29
+     - Energy lost in the floorplan and the tapers: 25 fF of wire on each gate
+       net, 69 fF on the drawn out rail, and driver chains at a fan-out of 2.7
+       to 3 with every PMOS at L = 0.18 um
+     - The pre-driver is drawn in the core and its chains are tapered at
+       about 4. The drive energy at tt is 6.28 pJ a cycle on the extracted
+       core (pulse generator 0.41, pre-driver 1.74, core 4.09 pJ), against
+       6.54 pJ before and the budget of 5.81 pJ. The tank's share of the
+       spine's charge is 12.8%
+     - Energy lines and tank_share_pct printed by the macro bench at four
+       corners; ``make drive``; pending row drive-energy
+     - yes
    * - R30
      - The tank's time constant was fitted inside the step deck's own start-up
      - The measured deck loads the code and runs ten cycles before it
@@ -242,4 +253,40 @@ rebuilt.
        no extra comparison
      - Logic-bench cases at a residue just under and just over half a step
        and at both end codes
+     - yes
+   * - R32
+     - Moving only the last stage of each gate driver into the core leaves
+       the long crossing on the stage before it
+     - The whole pre-driver is drawn in the core beside the devices it
+       drives, on its own supply pin (vdd_pre). Extracted, the gate nets
+       carry 32.4 fF (up_n), 12.5 fF (dn), 5.5 fF (win_r) and 6.9 fF (win_fb),
+       most of it the devices' own straps. The pulse generator's eight outputs
+       reach the core's pre-driver edge, and each keeps a 1.5 fF estimate
+       until the pulse generator is drawn
+     - LVS and extraction of the core's configuration; energy lines at four
+       corners
+     - yes
+   * - R33
+     - The gate budget is below what the power-down and slew rows allow
+     - The pull-up stays at 156 um and L = 0.16 um. Chain PMOS that are on in
+       power-down take L = 0.15 um, and those that are off take L = 0.18 um
+     - pd_current row at ff_100C_1v98; slew row at four corners
+     - yes
+   * - R34
+     - The release column counted the out rail twice
+     - The out rail is 2 um of metal 3 for 5.8 mA rms at ff_100C_1v98 and
+       keeps 2 um from vdd. Its extracted capacitance stays at 68.6 fF
+       (35.9 fF to vdd), because most of it lies between the pull-up's own
+       drain and source strips. The bench prints the rail's energy apart
+       (energy_rail_pj) from that capacitance and the tank's share
+     - energy_rail_pj and rail_ff printed by the macro bench
+     - yes
+   * - R35
+     - Half the tank array was dummy units
+     - The ring of 22 dummies is gone, since nothing matches against the
+       tank, and no capm or density rule that the kit's DRC decks run needs
+       one. The core is 117.8 by 109.5 um (12,894 um2), against 164.6 by
+       156.6 um (25,776 um2) before
+     - The core's configuration (DRC, LVS, area); core_slew and the macro
+       rows on the extracted core
      - yes

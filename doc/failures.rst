@@ -11,7 +11,11 @@ The first sweep passed a 100 ps window through a three-stage tapered chain to
 the transmission gate, and the gate never turned on. A kit-sized stage takes 40
 to 60 ps at typical, so a pulse of two stage delays is swallowed by the chain.
 The sweep now drives each gate from one inverter, and the pulse generator forms
-each window in the gate that drives the switch.
+each window in the gate that drives the switch. Later replaced: the pulse
+generator now forms each window in a command NAND (open_r and open_fb in
+``cells/pulsegen.spice``), and the window reaches its switch through one
+inverter on the rising side and two on the falling side
+(``cells/driver_pre.spice``).
 
 Gate drivers three times too large in the sweep
 -----------------------------------------------
@@ -54,7 +58,11 @@ ff, 1.98 V, 100 C (the pulsegen_pd deck run by hand at that corner, schematic).
 A pfet_01v8 at L = 0.15 um leaks about 56 nA/um there with its drain at the
 other rail, against 0.2 nA/um at L = 0.18 um, for 18% less drive at
 ss, 1.62 V, 100 C (operating points of one 10 um device, run by hand). Every PMOS of the pulse generator, pre-driver and last stage is now drawn
-at L = 0.18 um, and the last stage's pull-up was widened to 300 um.
+at L = 0.18 um, and the last stage's pull-up was widened to 300 um. Later
+replaced: the pull-up is now 156 um at L = 0.16 um (``cells/driver_out.spice``),
+and L = 0.18 um is kept only for the pre-driver's PMOS that are off in
+power-down and for small gates of the pulse generator
+(``cells/driver_pre.spice``, ``cells/pulsegen.spice``).
 
 Falling window collapsed at low trim codes
 ------------------------------------------
@@ -69,6 +77,9 @@ sim signoff/sailclock.toml pulsegen --corner tt_27C_1v80 --at code=N``,
 schematic). The datasheet of that cut quoted an earlier state of the same
 command (65 ps at code 0). The present cut gives a window at every code at
 typical (130 ps at code 0, 225 ps at code 8, 287 ps at code 15, same command).
+Later replaced: the pulse generator has since been rebuilt on one line with
+binary-weighted trim loads (``cells/pulsegen.spice``), and the page "Trim
+table" gives its falling window at every code.
 
 Rising window collapses at ss, -40 C
 ------------------------------------
@@ -81,7 +92,10 @@ ss, 100 C and zero at ss, -40 C, where its gate reaches only 29% of VDD
 cut). The tank then charged towards VDD and the search ended at code 0. Equal
 long channels on both edges were tried and did not track either. Every window
 edge now comes from minimum-length stages of one line, and the rising gate
-swings 108% of VDD at ss, -40 C.
+swings 108% of VDD at ss, -40 C. Later replaced: each window now closes on a
+node of its gate driver (up_shut or dn_shut), and the falling window opens from
+the trim stage behind the front gate, so only the rising window's opening still
+comes from the line (``cells/pulsegen.spice``).
 
 Wake deck shorted the comparator output
 ---------------------------------------
@@ -100,7 +114,9 @@ lengthened the falling window by 40 ps against about 6 ps for the other steps
 (pulsegen bench, tt_27C_1v80, ``--at code=N``, schematic). The search, which
 decides the most significant bit first, then settled at code 7 with the tank
 at 0.32 V, 32% of VDD below mid-rail (macro bench, same corner). The weak device
-is now 0.7 um, and the window grows monotonically with the code.
+is now 0.7 um, and the window grows monotonically with the code. Later
+replaced: the trim has no starved stages now, and bit 3 switches eight equal
+loads on one trimmed node against bit 0's one (``cells/pulsegen.spice``).
 
 Edge check assumed less than half a period of latency
 -----------------------------------------------------
@@ -121,7 +137,9 @@ stacked 1.7 um PMOS at L = 0.18 um in 90 ps, so its gate driver received a
 triangle and the switch gate reached 0.74 V (pulse generator bench, tt_27C_1v80,
 code 15, schematic). The window now opens at tap 7 and closes at tap 10, the
 NOR's PMOS is 4 um, and the rising gate swings 106% of VDD at typical and 107%
-at ss_m40C_1v62.
+at ss_m40C_1v62. Later replaced: the rising window now opens at tap 8 and
+closes on up_shut, through a NAND with 0.84 um PMOS (open_r in
+``cells/pulsegen.spice``).
 
 Falling window lost at low trim codes
 -------------------------------------
@@ -133,6 +151,10 @@ difference and the PMOS switch never turned on. The trim chain now starts at tap
 3, the close stays at tap 10, and the falling gate driver runs at a fan-out of
 about 3 with its NAND at 2 um. Every code gives a full swing at tt, ss_100C_1v62
 and ff_100C_1v98. At ss_m40C_1v62 code 0 still gives no window (listed open).
+Later replaced: the trim stage now runs from the front gate's output
+(clock_front_b), the window closes on dn_shut through a NAND with 0.84 um NMOS
+and 0.64 um PMOS (open_fb in ``cells/pulsegen.spice``), and each stage of the
+gate driver drives about four times its own input (``cells/driver_pre.spice``).
 
 Duty cycle of 55 to 61% from the buffer commands
 ------------------------------------------------
@@ -141,7 +163,9 @@ The pull-down's command NOR rose through two stacked 1.7 um PMOS at L = 0.18 um,
 182 ps at ss_m40C_1v62 against 77 ps for the pull-up's NAND, and the front gate's
 NANDs rose through a single 1 um PMOS. The output's high phase grew by 150 ps
 (57.5% at ss_m40C_1v62, pulse generator bench). The NOR's PMOS is now 5 um and
-the front NANDs' 1.5 um, and the bench gives 48 to 53% at four corners.
+the front NANDs' 1.5 um, and the bench gives 48 to 53% at four corners. Later
+replaced: the pull-down's command is now a NAND with PMOS of 0.64 and 1 um
+(dn_cmd), and the front NANDs have 0.42 um PMOS (``cells/pulsegen.spice``).
 
 Trim delay not monotonic at code 7 to 8
 ---------------------------------------
@@ -150,7 +174,9 @@ The last starved stage of the trim chain drives the window's NAND. With its bit
 low, its edge is slow, so the NAND switches later than the stage's own mid-rail
 crossing suggests, and codes with the large bit on that stage opened the window
 later than smaller codes. The least significant bit now sits on the last stage,
-where its slow edge costs least.
+where its slow edge costs least. Later replaced: the trim has no chain of
+starved stages now, and every bit switches loads on one trimmed node
+(``cells/pulsegen.spice``).
 
 Power-down current read negative
 --------------------------------
@@ -168,7 +194,9 @@ start (code 15) opened the PMOS switch 16 ps before the pull-up's gate reached
 mid-rail at tt and 20 ps before at ff_100C_1v98 (pulse generator bench). The
 halves now turn off at tap 2, two stages earlier, which leaves a falling gap of
 91 ps at code 15 at ff_100C_1v98. The rising gap grows by the same two stages,
-which adds latency before the 10% point and no slew.
+which adds latency before the 10% point and no slew. Later replaced: on the
+present line the pull-up turns off from the gated clock (line0) and the
+pull-down from tap 1 (``cells/pulsegen.spice``).
 
 Tank balance at the top of the trim range at ss_m40C_1v62
 ---------------------------------------------------------
@@ -193,7 +221,10 @@ had not reached. Fitting each period's change against the level, on a step of
 ss_m40C_1v62 and 91 ns at ss_100C_1v62 for a step up from mid-rail (by hand),
 and 51 to 65 ns for a step up from the calibrated level (macro bench). The
 search now waits 3.5 times the slower figure for its first bit, scaled down for
-the others, and the bench measures 280 ns after done.
+the others, and the bench measures 280 ns after done. Later replaced: SETTLE is
+now 70 cycles, derived from a time constant of 152.6 ns at ss_m40C_1v62
+(``rtl/sailclock_cal.sv``, ``benches/macro/macro.py``), and the measured window
+starts 756 ns after the tank's release in the held-code deck.
 
 Precharge too weak at ss, -40 C
 -------------------------------
@@ -271,7 +302,10 @@ same codes (7, 12, 7 and 8) and leaves the tank within 2.5% of VDD of
 mid-rail. Figures from ``signoff run signoff/sailclock.toml`` in the clean CI
 run of commit 34d4987 (macro bench, extracted core), against the schematic
 figures of the clean CI run of 3e275a3. Nothing was changed for these, because every row that
-was met on the schematic is still met.
+was met on the schematic is still met. Later replaced: the pre-driver is now
+drawn inside the core (``cells/core.spice``, ``layout/core.py``), so the 25 fF
+estimates on the gate nets are gone and the extraction carries those wires
+(``cells/sailclock.spice``).
 
 Cuts one grid step too wide in the first drawn core
 ---------------------------------------------------
@@ -284,13 +318,18 @@ Single-finger gate bars were under metal 1's least area, and are now widened
 to 0.45 um. Metal 3 beside the 5.8 um output rail was 0.3 um away, where a rail
 over 3 um wide needs 0.4 um, and the gap is now 0.45 um. Via1 on the tap strips
 had too little metal-1 end enclosure. The next run was clean in both decks.
+Later replaced: the output rail is now 2 um of metal 3 (OUT_RAIL in
+``layout/core.py``), the vdd rail stands 2 um from it (OUT_CLEAR), and the vss
+rail and the switch's tank patches keep the 0.45 um gap.
 
 Core schematic without its children
 -----------------------------------
 
 LVS of the drawn core stopped because ``cells/core.spice`` used the last stage,
 switch, tank and precharge subcircuits, which ``signoff/core.toml`` does not
-list. The core's schematic now includes their four files.
+list. The core's schematic now includes their four files. Later replaced: the
+core's schematic now also includes ``cells/driver_pre.spice``, since the
+pre-driver is drawn in the core.
 
 Tank probe left without its subcircuit
 --------------------------------------
@@ -323,7 +362,8 @@ gave bit 0 only about 1.7 of the model's time constants with the filter's
 20 ns on top. A step of 2^bit LSB must settle to 0.1 LSB, which takes
 ln(13 x 2^bit) time constants behind the filter. The waits are now SETTLE = 48
 cycles for the MSB and 0.85, 0.7 and 0.55 of it for the others (48, 41, 34 and
-27 cycles), and the bench passes every case.
+27 cycles), and the bench passes every case. Later replaced: SETTLE is now 70
+cycles, which gives waits of 70, 60, 49 and 39 cycles (``rtl/sailclock_cal.sv``).
 
 Model fitted on a drifting tank
 -------------------------------
@@ -421,7 +461,9 @@ Minimum loads of 0.42 by 0.15 um moved the falling window by only 17 ps over
 the 16 codes at tt_27C_1v80, because their overlap capacitance, present at
 every code, was comparable to their channel. The loads are now 0.42 by 0.4 um,
 whose channel is about seven times their overlap, and a stacked pull-down
-sets the step (10 to 18 ps a code over the four corners).
+sets the step (10 to 18 ps a code over the four corners). Later replaced: the
+loads are now 0.42 by 0.36 um, with about 1.3 fF of channel against 0.2 fF of
+overlap (trim_load in ``cells/pulsegen.spice``).
 
 Code 0 lost at ss_100C_1v62 with a weaker trim stage
 ----------------------------------------------------
@@ -429,6 +471,9 @@ Code 0 lost at ss_100C_1v62 with a weaker trim stage
 A three-high NMOS stack in the trim stage, tried to cut the trim's energy,
 delayed the falling window's start at code 0 past its close at ss_100C_1v62,
 so that code gave no window (harness run). The stage keeps a two-high stack.
+Later replaced: the stack is now four NMOS of 0.84 by 0.15 um in series
+(``cells/pulsegen.spice``), as the entry on mismatch in the trim stage below
+describes.
 
 Tank balance moved by the falling driver's PMOS length
 ------------------------------------------------------
@@ -438,7 +483,9 @@ the window. The window opened about 15 ps later, and the untrimmed balance
 moved to code 11.8 at tt_27C_1v80 and past code 15 at ss_m40C_1v62. That PMOS
 is back at L = 0.15 um, and always-on loads on the trim node centre the
 balance in the range (three in the design that stands, see the entry on
-mismatch below).
+mismatch below). Later replaced: the first PMOS of the falling window's driver
+(f1) is now 1.5 um at L = 0.18 um (``cells/driver_pre.spice``), and the trim
+node carries five always-on loads (``cells/pulsegen.spice``).
 
 Trim bits of unequal weight behind the pins' source
 ---------------------------------------------------
@@ -536,7 +583,9 @@ Icarus (the macro, the reference and the probe removed, the comparator's
 output held by a source) stopped in the same way at 2.065 us, naming
 "vcmp#branch", and ran through once cal_clk started 0.25 ns later. The benches
 now place every logic source (cal_clk, rst_n, start, the held code's load and
-done, and the step deck's release) 0.25 ns off clk_in's edges.
+done, and the step deck's release) 0.25 ns off clk_in's edges. Later replaced:
+the step deck is gone, and the measured deck's release (STEP_RELEASE in
+``benches/macro/macro.py``) keeps the same 0.25 ns offset.
 
 Transistor search deck too long for CI
 --------------------------------------
@@ -614,7 +663,8 @@ other runs, so the bench's time-out is now 45 minutes. A looser reltol of 3e-3
 cut that to 20 minutes and left the start-up time within 1 ps, but it moved
 the first decision's drift from -0.011% to +0.389% of VDD, past the row's
 0.2%, so the default tolerance stays (scratch bench on the start-up deck, both
-runs side by side, schematic blocks and extracted core).
+runs side by side, schematic blocks and extracted core). Later replaced: the
+bench's time-out is now 75 minutes (``signoff/sailclock.toml``).
 
 Start-up drift read from one period
 -----------------------------------
@@ -628,3 +678,74 @@ single period's mean by about 2 mV at that corner (20 ns means from 18.1 to
 21.7 us lay between 0.956 and 0.960 V at code 8). Not mended yet: the mean
 should span more periods, or the clocked part a finer step, and no run has
 tried either.
+
+Tank share lost to a few femtofarads on the commands
+----------------------------------------------------
+
+With the pre-driver in the core, each of the pulse generator's eight outputs
+first carried an estimate of 3 fF for its wire to the core. The command NANDs
+are near minimum size, so a few femtofarads are a large part of their load,
+and the estimate delayed every edge of the chains behind them. The tank's share of the spine's charge at tt fell from 12.3%
+with no wire to 9.8% at 2 fF and 9.0% at 3 fF, and the rising slew at
+ss_100C_1v62 went from 182 to 188 ps (held-code deck of ``make drive`` from a
+working copy, schematic core). The extracted core now carries each wire from
+the core's edge to its gate, about 2 fF, and the outside estimate is 1.5 fF
+for the 15 um that the floorplan leaves in the pulse generator. When the
+pulse generator is drawn, its output wires must stay that short or its
+command gates must grow.
+
+Rising slew at ss against the rising window's driver
+----------------------------------------------------
+
+The single stage that drives the rising window sets how early the tank starts
+the edge. A 1.8 um PMOS gave the tank a share of the charge that balanced at
+code 9, but the far end's rising slew reached 216 ps at ss_100C_1v62 and
+214 ps at ss_m40C_1v62, because the tank phase before the pull-up turns on
+was longer at ss than at tt (held-code deck, schematic core). At 1.2 um the
+slew met the row, and the tank balanced near code 2, since it gave less on
+the rising edge than it took on the falling one. The window now closes sooner
+after the pull-up turns on (up_shut's NMOS 1 um, the window driver's NMOS
+2.4 um), which cuts the charge pushed back into the tank, and the PMOS went to
+1.45 um at L = 0.18 um. The slew was then 191 ps at ss_100C_1v62 and 195 ps at
+ss_m40C_1v62 with the tank held at mid-rail (extracted core), but see the next
+entry for that PMOS's length.
+
+Out rail capacitance that did not follow the rail's width
+---------------------------------------------------------
+
+The out rail was narrowed from 5.8 to 2 um of metal 3, from its rms current,
+and the vdd rail was moved 2 um away from it. The extracted capacitance on out
+went from 69.4 to 68.6 fF, 35.9 fF of it to vdd. Most of it lies between the
+pull-up's own drain and source strips and their metal-2 bands, which alternate
+along its 30 fingers, not between the rails. Not mended: the rail's share of
+the energy is about 0.19 pJ a cycle at tt, and a lower figure needs the pull-up
+wired differently.
+
+Cold corner's balance at code 1 from the window driver's length
+---------------------------------------------------------------
+
+With the rising window's PMOS at 1.45 um and L = 0.18 um, as the rule for
+devices that are off in power-down asks, the model bench's search found codes
+8, 7 and 9 at tt_27C_1v80, ss_100C_1v62 and ff_100C_1v98, but code 1 at
+ss_m40C_1v62 (``signoff sim`` of the model bench, extracted core). The long
+PMOS lost more drive at -40 C than the line's stages, so the window opened
+late there, the tank gave less on the rising edge, and the balance moved to
+the bottom of the range. At L = 0.15 um the corner follows the others: 1.15 um
+puts the four searches at codes 9, 9, 6 and 8, and the slew at 194 ps at
+ss_100C_1v62 and 197 ps at ss_m40C_1v62 (held-code deck, tank at mid-rail).
+The device leaks about 0.06 uA at ff_100C_1v98 in power-down.
+
+Tank step over its row at ss_100C_1v62
+--------------------------------------
+
+With the stronger window driver the tank moved 1.53% of VDD for one code at
+ss_100C_1v62, over the row's 1.5% (model bench), and 1.47% at tt, against
+1.44% and 1.28% with the previous drivers, while ss_m40C_1v62 gave 1.17%.
+Loads of L = 0.33 um brought ss_100C_1v62 to 1.43% but ss_m40C_1v62 to 0.98%,
+under the row's 1.0%, once a sixth always-on load had moved that corner from
+code 4 to code 5. The loads are now L = 0.345 um with six always-on, and the
+model bench's searches give codes 10, 6, 10 and 9 at tt_27C_1v80,
+ss_m40C_1v62, ss_100C_1v62 and ff_100C_1v98, with steps of 1.40, 1.03, 1.46
+and 1.25%. The row leaves little room at either cold or hot ss, because the
+step is 1.41 times larger at ss_100C_1v62 than at ss_m40C_1v62 with these
+drivers, against 1.19 times before.

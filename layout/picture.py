@@ -14,6 +14,17 @@ PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayo
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
+def transistors(path):
+    """Box around the diffusion and taps, with a margin."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    box = db.DBox()
+    for number in ((65, 20), (65, 44)):
+        box += top.dbbox_per_layer(layout.layer(*number))
+    return box.enlarged(1.0, 1.0)
+
+
 def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -24,13 +35,14 @@ def main():
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 
-    # Write the whole core, then the switch and last stage magnified
+    # Write the whole core, then its transistors magnified
     view.zoom_fit()
     view.save_image(PNG, 800, 760)
     print(f"picture: wrote {PNG}")
     detail = PNG.replace(".png", "_detail.png")
-    view.zoom_box(db.DBox(64.0, 139.5, 87.5, 157.5))
-    view.save_image(detail, 800, 612)
+    box = transistors(GDS)
+    view.zoom_box(box)
+    view.save_image(detail, 1200, round(1200 * box.height() / box.width()))
     print(f"picture: wrote {detail}")
 
 

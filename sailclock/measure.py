@@ -18,6 +18,7 @@ TANK_ERROR_LIMIT_PCT = 10.0
 TANK_DRIFT_LIMIT_PCT = 0.2
 TANK_WINDOW = 0.1
 GROUPS = ("pulsegen", "predriver", "core", "sense")
+SPINE_SECTION_OHM = 6.25
 
 
 class MeasureError(Exception):
@@ -215,6 +216,27 @@ def backflow(time, out, tank, rises, falls, capacitance, span):
     return total
 
 
+def tank_share(time, near, first_node, tank, rises, capacitance, span):
+    """Net charge the tank gives on the rising edges, and the charge that enters the spine.
+
+    The edges are the far end's, which the window and the near end lead, so the tank is read a
+    quarter period before each edge starts and a quarter period after it ends, each time as its
+    mean over a tenth of a period. The move times the capacitance nets out the charge pushed back
+    late in the edge. The spine's charge is the current through its first section's resistance
+    over the same span.
+    """
+    width = TANK_WINDOW * span
+    given = spine = 0.0
+    for begin, stop in rises:
+        before = mean(time, tank, begin - span / 4 - width, begin - span / 4)
+        after = mean(time, tank, stop + span / 4, stop + span / 4 + width)
+        given += capacitance * (before - after)
+        spine += integral(time, (near - first_node) / SPINE_SECTION_OHM, begin - span / 4, stop + span / 4)
+    if spine <= 0:
+        raise MeasureError("no charge enters the spine on the rising edges")
+    return given, spine
+
+
 def tank_time_constant(time, tank, start, period):
     """Time constant of the tank's approach to its balance after a step at start.
 
@@ -339,6 +361,14 @@ def measure_function(data, vdd, start, cycles, code, capacitance=None, reference
     if capacitance is not None and "out_near" in data:
         charge = backflow(time, data["out_near"], data["tank"], kept_rises, kept_falls, capacitance, elapsed / cycles)
         figures["backflow_fc"] = charge / cycles * 1e15
+
+    # Tank's share of the spine's charge on the rising edges
+    if capacitance is not None and "out_near" in data and "spine_s0" in data:
+        given, spine_charge = tank_share(time, data["out_near"], data["spine_s0"], data["tank"], kept_rises,
+                                         capacitance, elapsed / cycles)
+        figures["tank_charge_fc"] = given / len(kept_rises) * 1e15
+        figures["spine_charge_fc"] = spine_charge / len(kept_rises) * 1e15
+        figures["tank_share_pct"] = 100 * given / spine_charge
     inside = (time >= first) & (time <= last)
     over = np.max(data["out_mac"][inside] - data["vdd_mac"][inside])
     under = np.max(-data["out_mac"][inside])

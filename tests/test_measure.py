@@ -575,3 +575,29 @@ def test_macro_record_without_reference_columns_fails(tmp_path, capsys):
     macro_path, _ = split_reference(tmp_path, 0.0)
     assert run(macro_path, "--start", str(START), "--cycles", str(CYCLES), "--code", "7") == 1
     assert "missing column" in capsys.readouterr().err
+
+
+# Tank's share of the spine's charge
+
+def test_tank_share_reads_the_tank_step_and_the_spine_current():
+    time = np.arange(0.0, 20e-9, 5 * PS)
+    rises = [(begin, begin + 150 * PS) for begin in np.arange(5e-9, 17e-9, PERIOD)]
+    # Tank drops 10 mV across each rising edge and recovers on the falling one
+    tank = np.full_like(time, 0.9)
+    for begin, stop in rises:
+        tank -= 0.01 * np.clip((time - begin + 0.1e-9) / 0.2e-9, 0, 1)
+        tank += 0.01 * np.clip((time - begin - 0.9e-9) / 0.2e-9, 0, 1)
+    # 2 mA for 1 ns into the spine at each rising edge: 2 pC
+    near = np.zeros_like(time)
+    for begin, _ in rises:
+        near += np.where((time >= begin - 0.3e-9) & (time < begin + 0.7e-9), 2e-3 * measure.SPINE_SECTION_OHM, 0.0)
+    given, spine = measure.tank_share(time, near, np.zeros_like(time), tank, rises, 20e-12, PERIOD)
+    assert given / len(rises) == pytest.approx(0.2e-12, rel=1e-3)
+    assert spine / len(rises) == pytest.approx(2e-12, rel=1e-2)
+
+
+def test_tank_share_refuses_a_spine_without_charge():
+    time = np.arange(0.0, 10e-9, 5 * PS)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        measure.tank_share(time, flat, flat, flat + 0.9, [(5e-9, 5.15e-9)], 20e-12, PERIOD)

@@ -36,27 +36,28 @@ rpd pd_source pd 1k
 vhalf half_source 0 {vdd/2}
 rhalf half_source half 100k
 
-* Read the pulse generator and pre-driver
-* The configuration supplies only the core, so these two come from their own cell files.
+* Read the pulse generator
+* The configuration supplies only the core, so it comes from its own cell file.
 .include $ROOT/cells/pulsegen.spice
-.include $ROOT/cells/driver_pre.spice
 
-* Drive the core's gates
+* Drive the core's commands
 xpulse clk pd trim0 trim1 trim2 trim3 up_shut dn_shut up_cmd dn_cmd open_r open_fb pre pre_b vdd 0 pulsegen
-xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb up_shut dn_shut vdd 0 driver_pre
 
 * Place the core and start its tank at mid-rail
-xcore up_n dn win_r win_fb pre pre_b out tank half vdd_core vss_core sailclock_core
+xcore up_cmd dn_cmd open_r open_fb up_shut dn_shut up_n dn win_r win_fb pre pre_b out tank half vdd vdd_core vss_core sailclock_core
 .ic v(tank)={vdd/2}
 
 * Load the nets between blocks
 * Out and tank get no wire load here, since the drawn core's extraction carries theirs.
-cwire_up up_n 0 25f
-cwire_dn dn 0 25f
-cwire_win_r win_r 0 25f
-cwire_win_fb win_fb 0 25f
-cwire_pre pre 0 10f
-cwire_pre_b pre_b 0 10f
+* The pulse generator abuts the core's pre-driver edge, about 15 um of metal 1 to each input
+cwire_up_cmd up_cmd 0 1.5f
+cwire_dn_cmd dn_cmd 0 1.5f
+cwire_open_r open_r 0 1.5f
+cwire_open_fb open_fb 0 1.5f
+cwire_up_shut up_shut 0 1.5f
+cwire_dn_shut dn_shut 0 1.5f
+cwire_pre pre 0 1.5f
+cwire_pre_b pre_b 0 1.5f
 
 * Meter the output into the spine
 vmeter_out out spine0 0

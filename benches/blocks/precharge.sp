@@ -15,16 +15,10 @@ rpre pre_source pre 50
 vpre_b pre_b_source 0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
 rpre_b pre_b_source pre_b 50
 
-* Core with its last stage and window switches held off, tank 0.2 V above mid-rail
-vup up_source 0 {vdd}
-rup up_source up_n 50
-vdn dn_source 0 0
-rdn dn_source dn 50
-vwin_r win_r_source 0 0
-rwin_r win_r_source win_r 50
-vwin_fb win_fb_source 0 {vdd}
-rwin_fb win_fb_source win_fb 50
-xcore up_n dn win_r win_fb pre pre_b out tank vmid_core vdd 0 sailclock_core
+* Core with its last stage and window switches held off by their commands, tank 0.2 V above mid-rail
+vcommand command_source 0 {vdd}
+rcommand command_source command 50
+xcore command command command command up_shut dn_shut up_n dn win_r win_fb pre pre_b out tank vmid_core vdd vdd 0 sailclock_core
 cload out 0 1.2p
 .ic v(tank)={vdd/2+offset}
 

@@ -35,8 +35,7 @@ rpd pd_source pd 50
 
 * Timing, gate drivers and core
 xpulse clk pd trim0 trim1 trim2 trim3 up_shut dn_shut up_cmd dn_cmd open_r open_fb pre pre_b vdd_blocks 0 pulsegen
-xpre up_cmd dn_cmd open_r open_fb up_n dn win_r win_fb up_shut dn_shut vdd_blocks 0 driver_pre
-xcore up_n dn win_r win_fb pre pre_b out tank half vdd_blocks 0 sailclock_core
+xcore up_cmd dn_cmd open_r open_fb up_shut dn_shut up_n dn win_r win_fb pre pre_b out tank half vdd_blocks vdd_blocks 0 sailclock_core
 .ic v(tank)={vdd/2}
 
 * Precharge to mid-rail through 100 kOhm
@@ -44,12 +43,15 @@ vhalf half_source 0 {vdd/2}
 rhalf half_source half 100k
 
 * Wire loads between the blocks
-cwire_up up_n 0 25f
-cwire_dn dn 0 25f
-cwire_win_r win_r 0 25f
-cwire_win_fb win_fb 0 25f
-cwire_pre pre 0 10f
-cwire_pre_b pre_b 0 10f
+* The pulse generator abuts the core's pre-driver edge, about 15 um of metal 1 to each input
+cwire_up_cmd up_cmd 0 1.5f
+cwire_dn_cmd dn_cmd 0 1.5f
+cwire_open_r open_r 0 1.5f
+cwire_open_fb open_fb 0 1.5f
+cwire_up_shut up_shut 0 1.5f
+cwire_dn_shut dn_shut 0 1.5f
+cwire_pre pre 0 1.5f
+cwire_pre_b pre_b 0 1.5f
 
 * Spine, four sections
 rspine1 out spine1 6.25

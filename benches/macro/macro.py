@@ -217,7 +217,7 @@ MEASURED_COLUMNS = {
     "clk_mac": "v(clk_mac)", "out_mac": "v(mac_far)", "vsup_mac": "v(sup_mac)", "isup_mac": "-i(vsup_mac)",
     "vclk_mac": "v(clk_mac_src)", "iclk_mac": "-i(vclk_mac)", "vdd_mac": "v(vdd_mac)", "tank": "v(xmac.tank)",
     "vmid": "v(xmac.vmid)", "sense": "v(xmac.tank_sense)", "out_near": "v(mac_out)", "win_r": "v(xmac.win_r)",
-    "win_fb": "v(xmac.win_fb)", "ihold": "i(vhold)", **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
+    "win_fb": "v(xmac.win_fb)", "spine_s0": "v(mac_s0)", "ihold": "i(vhold)", **{f"i_{group}": f"i(vgroup_{group})" for group in GROUPS},
 }
 REFERENCE_COLUMNS = {
     "clk_ref": "v(clk_ref)", "out_ref": "v(ref_far)", "vsup_ref": "v(sup_ref)", "isup_ref": "-i(vsup_ref)",
@@ -283,7 +283,8 @@ def probe_deck(vdd):
     text = f"sailclock tank capacitance\n{header()}"
     text += f"Vprobe probe 0 pwl(0 {{vdd/2}} {end - 2e-9} {{vdd/2}} {end - 1e-9} {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
     text += "Vprobe_vdd probe_vdd 0 {vdd}\nVprobe_mid probe_mid 0 {vdd/2}\n"
-    text += "Xprobe probe_vdd 0 0 probe_vdd 0 probe_vdd 0 probe probe_mid probe_vdd 0 sailclock_core\n"
+    text += ("Xprobe probe_vdd probe_vdd probe_vdd probe_vdd probe_up_shut probe_dn_shut probe_up_n probe_dn probe_win_r "
+             "probe_win_fb 0 probe_vdd 0 probe probe_mid probe_vdd probe_vdd 0 sailclock_core\n")
     text += f"""
 .tran 5p {end}
 .control
@@ -390,6 +391,35 @@ def tank_tau(record, release, filter_tau):
     if end - start < FIT_TAUS * tau:
         raise BenchError(f"the measured deck's fit window is shorter than {FIT_TAUS} time constants of {tau * 1e9:.1f} ns")
     return tau
+
+
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def rail_capacitance(path):
+    """Wiring capacitance on out in the extracted core, or None where the core is a schematic.
+
+    The rail is charged from the supply only for the part of each rising edge that the tank does
+    not give, so its energy is that part of C V^2.
+    """
+    inside, extracted, total = False, False, 0.0
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "sailclock_core":
+            inside = True
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword.startswith("c") and len(fields) >= 4:
+            extracted = True
+            if "out" in (fields[1].lower(), fields[2].lower()):
+                match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", fields[3].split("=")[-1])
+                if not match:
+                    raise BenchError(f"cannot read the capacitance in: {line}")
+                total += float(match.group(1)) * UNITS.get(match.group(2), 1)
+    return total if extracted else None
 
 
 def settling_figures(tau, filter_tau, settle, settled):
@@ -505,6 +535,14 @@ def main():
     active["model_saving_pct"] = model_saving
     active["model_tank_error_pct"] = modelled["tank_error_pct"]
     result.update(active)
+
+    # Out rail's share of the core's energy, from the extracted core's capacitance on out
+    rail = rail_capacitance(Path(os.environ["SIGNOFF_NETLIST"]))
+    if rail is None:
+        log("the core is simulated from its schematic here, so the out rail's energy is not given")
+    else:
+        result["rail_ff"] = rail * 1e15
+        result["energy_rail_pj"] = rail * vdd ** 2 * (1 - active["tank_share_pct"] / 100) * 1e12
 
     # Tank time constant from the same record
     tau = tank_tau(measure.load(folder / "measured.txt"), STEP_RELEASE, characterised["tau_filter"])

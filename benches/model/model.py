@@ -200,12 +200,13 @@ def passive_deck():
     text += f"Vtank tank 0 pwl(0 {{vdd/2+{PRECHARGE_STEP}}} 20n {{vdd/2+{PRECHARGE_STEP}}} 20.1n {{vdd/2-{PRECHARGE_STEP}}} 40n {{vdd/2-{PRECHARGE_STEP}}} 40.1n {{vdd/2}})\n"
     text += "Vpre pre 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)\nVpre_b pre_b 0 pwl(0 0 40n 0 40.1n {vdd})\n"
     text += "Vmid mid 0 {vdd/2}\nVhigh high 0 {vdd}\n"
-    text += "Xcore high high 0 high pre pre_b out tank mid high 0 sailclock_core\n"
+    text += "Xcore high 0 high high core_up_shut core_dn_shut core_up_n core_dn core_win_r core_win_fb pre pre_b out tank mid high high 0 sailclock_core\n"
 
     # Core with every switch off, its tank and then its output on a ramp, for their capacitance
     text += f"Vprobe probe 0 pwl(0 {{vdd/2}} 50n {{vdd/2}} 51n {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
     text += f"Vprobe_out probe_out 0 pwl(0 {{vdd/2}} 60n {{vdd/2}} 61n {{vdd/2+{PROBE_SLOPE * 1e-9:g}}})\n"
-    text += "Xprobe high 0 0 high 0 high probe_out probe mid high 0 sailclock_core\n"
+    text += ("Xprobe high high high high probe_up_shut probe_dn_shut probe_up_n probe_dn probe_win_r probe_win_fb "
+             "0 high probe_out probe mid high high 0 sailclock_core\n")
     text += """
 .tran 0.1n 3u
 .control

@@ -11,11 +11,11 @@ set the trim, and precharge switches hold the tank at mid-rail in power-down.
 
 **Known issues.** The macro spends more energy a cycle than the plain
 reference driver it is measured against (the saving row is unmet, and out of
-reach by analysis at this slew: the bound with ideal timing is about +4%). The
-pulse generator spends about 0.37 pJ a cycle against its 0.3 pJ budget, and
-the pre-drivers about 2.0 pJ. `.ci/run` ends in SIGNOFF OPEN, but it spends
-about 500 CPU-minutes against a budget of 150 (`signoff/pending`, ci-time).
-Only SIGNOFF PASS is signed off.
+reach by analysis at this slew: the bound with ideal timing is about +4%).
+At tt it spends about 6.3 pJ a cycle against the timing path's budget of
+5.8 pJ, and the pulse generator about 0.41 pJ against its 0.3 pJ.
+`.ci/run` ends in SIGNOFF OPEN, but it spends about 500 CPU-minutes against a
+budget of 150 (`signoff/pending`, ci-time). Only SIGNOFF PASS is signed off.
 
 ## Getting started
 
@@ -39,9 +39,8 @@ Only SIGNOFF PASS is signed off.
  pd     -->           delay line, binary-weighted trim)  +                           |
  trim[3:0] -->                                          +-- open_r, open_fb         |
                                                         +-- up_cmd, dn_cmd          |
-                              driver_pre (tapered) <----+                           |
-                                 | up_n, dn, win_r, win_fb                          |
-                 +---------------v------ sailclock_core ----------------------------v--+
+                 +------------------------------ sailclock_core --------------------v--+
+                 | driver_pre (taper 4, own supply vdd_pre) -> up_n, dn, win_r, win_fb  |
                  | driver_out (split gates) ---- out -------------------------------------> clk_out
                  | tgate (nfet_01v8_lvt on rising, pfet_01v8 on falling) between out, tank |
                  | tank (20 x 1 pF cap_mim_m3_1)     precharge (pre, pre_b) tank to vmid   |
@@ -122,16 +121,19 @@ largest part of the gap and are the next issue's work.
 
 ![Drawn core](doc/core_layout.png)
 
-The drawn core (`layout/core.py`) is 164.6 by 156.6 um, 25,782 um2 (the area
-figure of `signoff run signoff/core.toml` in this CI run, which ended in
-SIGNOFF PASS for the core), most of
-it the tank: 20 units of 1 pF cap_mim_m3_1 in a ring of 22 dummy units. The
-last stage, the transmission gate and the precharge switches sit above the
-middle of the array, as the datasheet's detail picture shows. `signoff run
-signoff/core.toml` finds no DRC error in the kit's KLayout deck or in Magic's
-full rules, matches the layout against `cells/core.spice`, and runs the core
-bench, whose worse-edge slew is 151, 195, 189 and 135 ps at the four corners
-(extracted core, code 8, this CI run). The datasheet gives the floorplan, ports and rails.
+The drawn core (`layout/core.py`) is 117.8 by 109.5 um, 12,894 um2 (the area
+figure of `signoff run signoff/core.toml` on this version, which ends in
+SIGNOFF PASS), against 25,776 um2 before the tank lost its ring of 22 dummy
+units. Most of it is the tank: 20 units of 1 pF cap_mim_m3_1. The pre-driver,
+the last stage, the transmission gate and the precharge switches sit in one
+double row above the array, each gate driver beside the device it drives, and
+the pulse generator is to abut the row's top edge. That run finds no DRC error
+in the kit's KLayout deck or in Magic's full rules, matches the layout against
+`cells/core.spice` (43 devices), and runs the core bench, whose worse-edge
+slew is 151, 195, 191 and 139 ps at tt_27C_1v80, ss_m40C_1v62, ss_100C_1v62
+and ff_100C_1v98 (extracted core, code 8, with the window driver of 1.45 um at
+L = 0.18 um that came before the last change; doc/failures.rst). The datasheet
+gives the floorplan, ports and rails.
 
 ## Using it
 
@@ -147,6 +149,7 @@ The tools are those of "Getting started". `make typ` is the quick check and
 | `make sweep` | the feasibility sweep of the last stage and transmission gate |
 | `make crossings` | the block benches at the four range crossings, outside CI (`signoff/crossings.toml`, recorded in `doc/crossings.rst`) |
 | `make energy` | the pulse generator's energy a cycle by sub-block at typical (`benches/sweep/pulsegen_energy.py`) |
+| `make drive C=tt V=1.80 T=27` | each block group's energy, the tank's share of the spine's charge, the slews and the gate nets' edges at one corner, code held, in a 65 ns deck (`benches/sweep/drive.py`, about 2 minutes) |
 | `make trim` | the pulse-generator bench at all 16 codes at four corners and the four crossings, written to `doc/trim.rst` by `doc/trim_table.py` |
 | `make layout` | draws the core into `build/gds`, runs `signoff run signoff/core.toml` and writes the layout pictures in `doc/` |
 | `make check` | the tests (`pytest`), then `signoff run signoff/core.toml` and `signoff run signoff/sailclock.toml`; this is the test command that CI runs |
@@ -186,4 +189,5 @@ fault runs its 20 samples again.
 ## Status
 
 Open items stand in `signoff/pending`, which CI prints: the saving row (out of
-reach by analysis), the pulse generator's energy budget, and CI's CPU time.
+reach by analysis), the timing path's and the pulse generator's energy
+budgets, and CI's CPU time.
