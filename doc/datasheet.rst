@@ -225,55 +225,70 @@ the window grows with the code as well.
 Results
 -------
 
-From the clean ``.ci/run`` of commit d9f7d55 (``signoff run
-signoff/sailclock.toml``, macro bench, extracted core). At tt_27C_1v80 the
-search ran on transistors and found code 9, the model's; at the other corners
-the deck held the model's code. The power-down deck runs at ff_100C_1v98 only,
-and a dash marks a figure that this run did not make.
+From the clean ``.ci/run`` of commit 4a44a12 (``signoff run
+signoff/sailclock.toml``, macro bench, extracted core with its pre-driver). At
+tt_27C_1v80 the search ran on transistors and found code 10, the model's; at
+the other corners the deck held the model's code. The power-down deck runs at
+ff_100C_1v98 only, and a dash marks a figure that this run did not make. The
+out rail's energy is its extracted capacitance (68.6 fF) charged through the
+part of each rising edge that the tank does not give.
 
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Figure                           | tt_27C_1v80    | ss_m40C_1v62     | ss_100C_1v62     | ff_100C_1v98     |
-+==================================+================+==================+==================+==================+
-| Energy a cycle, macro            | 6.54 pJ        | 5.16 pJ          | 5.29 pJ          | 8.16 pJ          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| of which pulse generator         | 0.37 pJ        | 0.29 pJ          | 0.31 pJ          | 0.48 pJ          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| of which pre-drivers             | 2.03 pJ        | 1.54 pJ          | 1.63 pJ          | 2.67 pJ          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| of which core                    | 4.10 pJ        | 3.30 pJ          | 3.32 pJ          | 4.97 pJ          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| of which sense blocks            | 0.01 pJ        | 0.01 pJ          | 0.01 pJ          | 0.02 pJ          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Energy a cycle, reference        | 5.24 pJ        | 4.18 pJ          | 4.26 pJ          | 6.61 pJ          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Saving                           | -24.7%         | -23.7%           | -24.2%           | -23.6%           |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Slew rise / fall                 | 151 / 132 ps   | 195 / 153 ps     | 189 / 175 ps     | 136 / 133 ps     |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Duty at the far end              | 49.6%          | 50.3%            | 48.7%            | 49.4%            |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Trim code                        | 9 (searched)   | 9                | 8                | 10               |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Tank from mid-rail               | -0.30%         | +0.77%           | -0.43%           | -0.69%           |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Tank capacitance with wiring     | 20.97 pF       | 23.46 pF         | 23.46 pF         | 18.62 pF         |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Charge pushed back a cycle       | 56 fC          | 27 fC            | 47 fC            | 63 fC            |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Overshoot at the far end         | 69 mV          | 48 mV            | 56 mV            | 82 mV            |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Wake-up, three release phases    | 2.7, 4.1, 3.3 ns | 3.1, 4.5, 3.7 ns | 3.0, 4.4, 3.6 ns | 2.5, 3.9, 3.1 ns |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Power-down current               | -              | -                | -                | 8.56 uA          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Tank time constant               | 77.4 ns        | 148.2 ns         | 89.0 ns          | 56.8 ns          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| SETTLE needed (bench ran 70)     | 37             | 68               | 43               | 28               |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Active power                     | 3.27 mW        | 2.58 mW          | 2.65 mW          | 4.08 mW          |
-+----------------------------------+----------------+------------------+------------------+------------------+
-| Model's saving less transistors  | -0.25 pp       | -0.30 pp         | -0.24 pp         | -0.17 pp         |
-+----------------------------------+----------------+------------------+------------------+------------------+
++----------------------------------+------------------+------------------+------------------+------------------+
+| Figure                           | tt_27C_1v80      | ss_m40C_1v62     | ss_100C_1v62     | ff_100C_1v98     |
++==================================+==================+==================+==================+==================+
+| Energy a cycle, macro            | 6.25 pJ          | 5.00 pJ          | 5.02 pJ          | 7.84 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| of which pulse generator         | 0.41 pJ          | 0.32 pJ          | 0.33 pJ          | 0.53 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| of which pre-driver              | 1.74 pJ          | 1.31 pJ          | 1.39 pJ          | 2.31 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| of which core                    | 4.06 pJ          | 3.34 pJ          | 3.27 pJ          | 4.95 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| of it the out rail               | 0.19 pJ          | 0.16 pJ          | 0.16 pJ          | 0.23 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| of which sense blocks            | 0.01 pJ          | 0.01 pJ          | 0.01 pJ          | 0.02 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Energy a cycle, reference        | 5.24 pJ          | 4.18 pJ          | 4.26 pJ          | 6.61 pJ          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Saving                           | -19.2%           | -19.7%           | -17.9%           | -18.6%           |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Tank's share of the charge       | 13.4%            | 10.9%            | 12.9%            | 12.7%            |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Slew rise / fall                 | 152 / 140 ps     | 197 / 161 ps     | 194 / 187 ps     | 133 / 139 ps     |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Duty at the far end              | 50.1%            | 51.3%            | 49.2%            | 49.9%            |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Trim code                        | 10 (searched)    | 6                | 10               | 9                |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Tank from mid-rail               | +0.11%           | +0.12%           | +0.10%           | -0.73%           |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Tank capacitance with wiring     | 20.95 pF         | 23.44 pF         | 23.44 pF         | 18.60 pF         |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Charge pushed back a cycle       | 32 fC            | 33 fC            | 34 fC            | 32 fC            |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Overshoot at the far end         | 68 mV            | 48 mV            | 56 mV            | 82 mV            |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Wake-up, three release phases    | 2.7, 4.1, 3.3 ns | 3.1, 4.5, 3.7 ns | 3.1, 4.5, 3.7 ns | 2.5, 3.9, 3.1 ns |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Power-down current               | -                | -                | -                | 8.47 uA          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Tank time constant               | 91.4 ns          | 130.6 ns         | 97.9 ns          | 67.1 ns          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| SETTLE needed (bench ran 70)     | 43               | 61               | 47               | 32               |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Active power                     | 3.12 mW          | 2.50 mW          | 2.51 mW          | 3.92 mW          |
++----------------------------------+------------------+------------------+------------------+------------------+
+| Model's saving less transistors  | -0.26 pp         | -0.11 pp         | -0.23 pp         | -0.10 pp         |
++----------------------------------+------------------+------------------+------------------+------------------+
+
+In that run the reference, sized for the previous design's 147.2 ps, was 3.1%
+faster than the macro's 152.1 ps worse edge at tt, past the slew_match row's
+3%. The reference was then sized again for 152.1 ps (``python3
+benches/reference/size.py --slew-ps 152.1``, page "Reference sweep"): it
+spends 5.18 pJ a cycle and its worse edge is 152.0 ps in the macro bench's
+reference deck at tt, run alone, so the saving at tt is -20.5% against the
+macro's 6.25 pJ of the same CI run. The other corners' reference figures above
+are those of the previous reference.
 
 The wake-up deck starts from the calibrated tank and the found code, holds pd
 for 100 ns with clk_in and cal_clk running, and releases it 100 ps after a rise
@@ -336,18 +351,19 @@ is held low in that bench until the release.
 
 .. image:: edges_tt.png
 
-Two periods at typical after calibration, with the release's pulse generator
-(``signoff run``, the release's clean run of ``.ci/run``, macro bench, tt_27C_1v80, code 7, extracted core): the spine's far end
-of the macro and of the reference, and the tank, which falls on each rising
-edge and rises on each falling edge. The far end's rise above VDD before each
-falling edge is the overshoot line of the results table.
+Two periods at typical in the measured window (``signoff run``, the clean
+``.ci/run`` of 4a44a12, macro bench, tt_27C_1v80, code 10, extracted core with
+its pre-driver): the spine's far end of the macro and of the reference, and the
+tank, which falls on each rising edge and rises on each falling edge. The
+reference drawn is the one of that run, sized for 147.2 ps. The far end's rise
+above VDD before each falling edge is the overshoot line of the results table.
 
 .. image:: tank_tt.png
 
-The tank during the last bit of the search and up to the measured window
-(same run). The least significant bit is decided 270 ns after the one before,
-and its strobe shows as a kick of 2 mV on vmid. The measurement starts 280 ns
-after done.
+The tank in the held-code deck of the same run: a bench switch holds it 3% of
+VDD above the model's balance until 25.25 ns, and it then settles with the
+time constant of the results table. The dotted line marks the start of the
+measured window.
 The plots are written by ``doc/plots.py`` from the run folder of the macro
 bench.
 
@@ -613,22 +629,26 @@ signoff/core.toml`` and writes the two pictures (``layout/picture.py``). That
 run checks the kit's KLayout rules and Magic's full rules (no errors), matches
 the layout against ``cells/core.spice`` with netgen (43 devices), and runs the
 core bench (``benches/blocks/core.sp``), which drives the extracted core from
-the pulse generator into the spine at code 8:
+the pulse generator into the spine at code 8 (the clean CI run of 4a44a12):
 
 +-----------------------+-------------+-------------+-------------+-------------+
 | Core bench            | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +=======================+=============+=============+=============+=============+
-| Slew rise / fall      | 151 / 138 ps| 195 / 163 ps| 191 / 185 ps| 134 / 139 ps|
+| Slew rise / fall      | 152 / 138 ps| 197 / 163 ps| 194 / 184 ps| 132 / 138 ps|
 +-----------------------+-------------+-------------+-------------+-------------+
-| Duty at the far end   | 50.1%       | 51.2%       | 49.2%       | 49.9%       |
+| Duty at the far end   | 50.2%       | 51.3%       | 49.4%       | 49.9%       |
 +-----------------------+-------------+-------------+-------------+-------------+
 
 Known limits of this cut
 ------------------------
 
-The saving row is out of reach by analysis and stands unmet, at -30.3% to
--33.6% against the bound's +3.5%. The pulse generator spends more than twice
-its 0.3 pJ budget, and code 0 gives no falling window at 1.62 V and -40 C,
-where the search ends at code 12. A start while pd is high is not seen, and a
-reset within RECOVER cycles of pd falling cancels the rest of the recovery
-count. Each open item stands in ``signoff/pending``.
+The saving row is out of reach by analysis and stands unmet, at -17.9% to
+-19.7% against the previous reference and -20.5% at tt against the reference
+sized for this version's slew, where the bound is about +4%. The macro spends
+6.25 pJ a cycle at tt against the timing path's budget of 5.81 pJ, and the
+pulse generator 0.41 pJ against its 0.3 pJ. The rising slew at ss_m40C_1v62
+is 197 ps against the 200 ps row, and it is what holds the tank's share of
+the charge near 13%. The tank step is 1.03% at ss_m40C_1v62 and 1.46% at
+ss_100C_1v62, against its row of 1.0 to 1.5%. A start while pd is high is not
+seen, and a reset within RECOVER cycles of pd falling cancels the rest of the
+recovery count. Each open item stands in ``signoff/pending``.

@@ -749,3 +749,15 @@ ss_m40C_1v62, ss_100C_1v62 and ff_100C_1v98, with steps of 1.40, 1.03, 1.46
 and 1.25%. The row leaves little room at either cold or hot ss, because the
 step is 1.41 times larger at ss_100C_1v62 than at ss_m40C_1v62 with these
 drivers, against 1.19 times before.
+
+Reference left at the previous design's slew
+--------------------------------------------
+
+The clean CI run of 4a44a12 failed the slew_match row at tt_27C_1v80: the
+reference, sized for the previous design's 147.2 ps, was 3.1% faster than the
+macro's 152.1 ps worse edge, because the new window driver lets the tank
+start each rising edge earlier. The reference was sized again for 152.1 ps
+(``python3 benches/reference/size.py --slew-ps 152.1``). Its worse edge is
+152.0 ps in the macro bench's reference deck at tt, run alone, and it spends
+5.18 pJ a cycle against 5.24 pJ before. The reference must be sized again
+whenever the macro's slew at typical moves by more than a few picoseconds.

@@ -53,64 +53,75 @@ budget of 150 (`signoff/pending`, ci-time). Only SIGNOFF PASS is signed off.
 
 ## Results
 
-This version rebuilds the pulse generator, its trim and the search. The
-figures below name their runs; "this CI run" is the clean `.ci/run` of commit
-d9f7d55, which ended in SIGNOFF OPEN with only the saving row unmet. Every bench simulates the drawn
-core as Magic extracts it (capacitance only) and the other blocks as
-schematics with estimated wire loads.
+This version draws the pre-driver in the core, tapers its chains and drops the
+tank's dummy units. The figures below name their runs; "this CI run" is the
+clean `.ci/run` of commit 4a44a12, which ended in SIGNOFF FAIL on one row:
+the reference, sized for the previous design's 147 ps, was 3.1% faster than
+the macro's 152.1 ps (slew_match). The reference has since been sized again
+for 152.1 ps (see below), and no CI run has yet been made on that change. Every
+bench simulates the drawn core as Magic extracts it (capacitance only) and the
+other blocks as schematics with estimated wire loads.
 
 | Figure | tt_27C_1v80 | ss_m40C_1v62 | ss_100C_1v62 | ff_100C_1v98 | Run |
 |---|---|---|---|---|---|
-| Falling window at code 0, 8, 15 | 198, 263, 320 ps | 376, 438, 506 ps | 287, 373, 457 ps | 131, 189, 238 ps | `make trim` |
-| Window step, least and most | 8.1, 8.4 ps | 6.7, 10.3 ps | 10.2, 12.7 ps | 6.9, 7.7 ps | `make trim` |
-| Duty at the far end over codes 0 to 15 (limit 47 to 53%) | 49.4 to 50.0% | 50.2 to 50.5% | 48.2 to 49.2% | 49.2 to 49.7% | `make trim` |
-| Code found by the search (nominal) | 9 | 9 | 8 | 10 | this CI run, model bench |
-| Tank after the search, nominal (limit 4%) | -0.50% | +0.16% | -0.78% | -0.36% | this CI run, model bench |
-| Tank after the search, five mismatch samples | -0.86 to +0.69% | -0.67 to +0.55% | -0.56 to +0.24% | -0.54 to +0.48% | this CI run, model bench |
-| Tank step at the found code (limit 1.0 to 1.5%) | 1.28% | 1.21% | 1.44% | 1.17% | this CI run, model bench |
-| Worst step against the mean step (limit 0.25) | 0.98 | 0.78 | 0.84 | 0.96 | this CI run, model bench |
-| Error stack: half step, ripple, offset, divider (limit 4%) | 0.70% | 0.66% | 0.86% | 0.69% | this CI run, model bench |
-| Code found on transistors (the search at tt, else the model's held) | 9 | 9 | 8 | 10 | this CI run, macro bench |
-| Saving against the reference (limit 8%; out of reach) | -24.7% | -23.7% | -24.2% | -23.6% | this CI run, macro bench |
-| Slew rise / fall (limit 200 ps) | 151 / 132 ps | 195 / 153 ps | 189 / 175 ps | 136 / 133 ps | this CI run, macro bench |
-| Duty at the far end (limit 47 to 53%) | 49.6% | 50.3% | 48.7% | 49.4% | this CI run, macro bench |
-| Tank after calibration, transistors (limit 4%) | -0.30% | +0.77% | -0.43% | -0.69% | this CI run, macro bench |
-| Tank time constant, measured deck | 77.4 ns | 148.2 ns | 89.0 ns | 56.8 ns | this CI run, macro bench |
-| Wake-up, worst of three release phases (limit 40 ns) | 4.1 ns | 4.5 ns | 4.4 ns | 3.9 ns | this CI run, macro bench |
-| Power-down current (limit 10 uA at ff) | - | - | - | 8.56 uA | this CI run, macro bench |
-| Start-up, tank within 10% of mid-rail (limit 20 us) | 5.98 us | 7.09 us | 7.55 us | 4.97 us | this CI run, startup bench |
-| Tank's drift over the first bit's wait (limit 0.2%) | -0.011% | -0.012% | +0.001% | +0.196% (2) | this CI run, startup bench |
-| Pulse generator, power-down current | 0.013 uA | 0.004 uA | 0.040 uA | 2.31 uA | this CI run, pulsegen_pd bench |
-| First output pulse after pd, six release phases (limit 950 ps) | 994 ps | 1008 ps | 970 ps | 988 ps | this CI run, pulsegen_pd bench |
+| Falling window at code 0, 8, 15 | 233, 297, 353 ps | 445, 504, 570 ps | 333, 418, 500 ps | 160, 217, 264 ps | pulse-generator bench, 16 codes (1) |
+| Window step, least and most | 7.9, 8.2 ps | 6.6, 9.9 ps | 10.2, 12.2 ps | 6.7, 7.6 ps | pulse-generator bench, 16 codes (1) |
+| Duty at the far end over codes 0 to 15 (limit 47 to 53%) | within 48.9 to 51.5% at the four corners | | | | pulse-generator bench, 16 codes (1) |
+| Code found by the search (nominal) | 10 | 6 | 10 | 9 | this CI run, model bench |
+| Tank after the search, nominal (limit 4%) | +0.06% | -0.30% | -0.13% | +0.01% | this CI run, model bench |
+| Tank after the search, five mismatch samples | -0.85 to +0.51% | -0.03 to +0.65% | -0.72 to +0.79% | -0.42 to +0.37% | this CI run, model bench |
+| Tank step at the found code (limit 1.0 to 1.5%) | 1.40% | 1.03% | 1.46% | 1.25% | this CI run, model bench |
+| Worst step against the mean step (limit 0.25) | 0.98 | 0.75 | 0.84 | 0.96 | this CI run, model bench |
+| Error stack: half step, ripple, offset, divider (limit 4%) | 0.82% | 0.66% | 0.88% | 0.71% | this CI run, model bench |
+| Code found on transistors (the search at tt, else the model's held) | 10 | 6 | 10 | 9 | this CI run, macro bench |
+| Energy a cycle: macro, of which pulse generator, pre-driver, core | 6.25: 0.41, 1.74, 4.06 pJ | 5.00: 0.32, 1.31, 3.34 pJ | 5.02: 0.33, 1.39, 3.27 pJ | 7.84: 0.53, 2.31, 4.95 pJ | this CI run, macro bench |
+| Tank's share of the spine's charge | 13.4% | 10.9% | 12.9% | 12.7% | this CI run, macro bench |
+| Saving against the previous reference (limit 8%; out of reach) | -19.2% | -19.7% | -17.9% | -18.6% | this CI run, macro bench |
+| Slew rise / fall (limit 200 ps) | 152 / 140 ps | 197 / 161 ps | 194 / 187 ps | 133 / 139 ps | this CI run, macro bench |
+| Duty at the far end (limit 47 to 53%) | 50.1% | 51.3% | 49.2% | 49.9% | this CI run, macro bench |
+| Tank after calibration, transistors (limit 4%) | +0.11% | +0.12% | +0.10% | -0.73% | this CI run, macro bench |
+| Tank time constant, measured deck | 91.4 ns | 130.6 ns | 97.9 ns | 67.1 ns | this CI run, macro bench |
+| Wake-up, worst of three release phases (limit 40 ns) | 4.1 ns | 4.5 ns | 4.5 ns | 3.9 ns | this CI run, macro bench |
+| Power-down current (limit 10 uA at ff) | - | - | - | 8.47 uA | this CI run, macro bench |
+| Start-up, tank within 10% of mid-rail (limit 20 us) | 5.97 us | 7.08 us | 7.55 us | 4.97 us | this CI run, startup bench |
+| Tank's drift over the first bit's wait (limit 0.2%) | +0.007% | -0.003% | -0.002% | -0.000% (2) | this CI run, startup bench |
+| Pulse generator, power-down current | 0.014 uA | 0.004 uA | 0.040 uA | 2.25 uA | this CI run, pulsegen_pd bench |
+| First output pulse after pd, six release phases (limit 950 ps) | 1004 ps | 1026 ps | 983 ps | 998 ps | this CI run, pulsegen_pd bench |
+
+(1) `signoff sim signoff/sailclock.toml pulsegen --corner
+tt_27C_1v80,ss_m40C_1v62,ss_100C_1v62,ff_100C_1v98 --at code=0,...,15`, run
+on this version outside CI; every code is live and the window grows with the
+code at the four corners. The four range crossings of `make trim` were not
+run on this version, so the page "Trim table" still shows the previous one.
 
 At tt_27C_1v80 the macro bench ran the search on transistors (10 ps step) beside
-its held-code decks, and it found code 9, the model's. The power-down deck
+its held-code decks, and it found code 10, the model's. The power-down deck
 runs at ff_100C_1v98 only, where the specification sets the current.
 
-(2) Close to its limit, and set mostly by the start-up deck's 1 ns maximum
-step, which scatters the mean of one period by about 2 mV at ff_100C_1v98
-(doc/failures.rst, "Start-up drift read from one period").
+(2) The drift at ff_100C_1v98 is read from one period's mean on the start-up
+deck's 1 ns step. It was +0.196% in the previous version's CI run
+(doc/failures.rst, "Start-up drift read from one period"), and the cause is
+not mended.
 
-The pulse generator spends 0.373 pJ a cycle at tt_27C_1v80, code 8 (`make
-energy`, schematic pulse generator and pre-driver, extracted core): front gate
-0.049 pJ, delay line 0.105, trim 0.074, and the four command NANDs with the
-gate drivers' inputs that they charge 0.145. The budget is 0.3 pJ; five
-attempts are recorded (doc/attempts/pulsegen_energy/). The page "Trim table"
-(`doc/trim.rst`) gives the falling window at all 16 codes at four corners and
-the four range crossings: every code is live and the window grows with the
-code everywhere.
+The pulse generator spends 0.412 pJ a cycle at tt_27C_1v80, code 8 (`make
+energy`, extracted core with its pre-driver): front gate 0.049 pJ, delay line
+0.105, trim 0.074, and the four command NANDs with the chains' inputs and
+wires that they charge 0.184. The budget is 0.3 pJ; five attempts are
+recorded (doc/attempts/pulsegen_energy/).
 
 The trim's range was sized from 30 mismatch samples at tt_27C_1v80 and
-ss_m40C_1v62, run once outside CI (`signoff sim signoff/sailclock.toml model
---corner tt_27C_1v80,ss_m40C_1v62 --samples 30`, page "Trim range against
-mismatch"): the searches found codes 7 to 13 and 0 to 15, one sample at each
-end code at ss_m40C_1v62, and all 60 left the tank within 1.14% of VDD of
-mid-rail.
+ss_m40C_1v62 on the previous version, run once outside CI (page "Trim range
+against mismatch"); it has not been run again on this one.
 
-In this CI run's macro bench at tt_27C_1v80, code 9, the macro spent 6.54 pJ a cycle against the reference's 5.24 pJ,
-a saving of -24.7% (the release: -33.6%; saving attempt 7). The bound with ideal timing at this slew is about
-+4% (note: Ideal-timing bound of the saving); the pre-drivers' 2.03 pJ are the
-largest part of the gap and are the next issue's work.
+In this CI run's macro bench at tt_27C_1v80, code 10, the macro spent 6.25 pJ
+a cycle against the previous reference's 5.24 pJ (-19.2%). Sized again for the
+macro's 152.1 ps (`python3 benches/reference/size.py --slew-ps 152.1`), the
+reference spends 5.18 pJ with a worse edge of 152.0 ps (the macro bench's
+reference deck at tt, run alone), so the saving at tt is -20.5% (saving
+attempt 11). The bound with ideal timing at this slew is about +4% (note:
+Ideal-timing bound of the saving). The timing path's budget is 5.81 pJ at tt
+(architecture, section "Energy of the timing path"), and `signoff/pending`
+gives each group's excess (drive-energy).
 
 | Logic row | Limit | Figure | Run |
 |---|---|---|---|
@@ -122,18 +133,17 @@ largest part of the gap and are the next issue's work.
 ![Drawn core](doc/core_layout.png)
 
 The drawn core (`layout/core.py`) is 117.8 by 109.5 um, 12,894 um2 (the area
-figure of `signoff run signoff/core.toml` on this version, which ends in
-SIGNOFF PASS), against 25,776 um2 before the tank lost its ring of 22 dummy
+figure of `signoff run signoff/core.toml` in this CI run, which ended in
+SIGNOFF PASS for the core), against 25,776 um2 before the tank lost its ring of 22 dummy
 units. Most of it is the tank: 20 units of 1 pF cap_mim_m3_1. The pre-driver,
 the last stage, the transmission gate and the precharge switches sit in one
 double row above the array, each gate driver beside the device it drives, and
 the pulse generator is to abut the row's top edge. That run finds no DRC error
 in the kit's KLayout deck or in Magic's full rules, matches the layout against
 `cells/core.spice` (43 devices), and runs the core bench, whose worse-edge
-slew is 151, 195, 191 and 139 ps at tt_27C_1v80, ss_m40C_1v62, ss_100C_1v62
-and ff_100C_1v98 (extracted core, code 8, with the window driver of 1.45 um at
-L = 0.18 um that came before the last change; doc/failures.rst). The datasheet
-gives the floorplan, ports and rails.
+slew is 152, 197, 194 and 138 ps at tt_27C_1v80, ss_m40C_1v62, ss_100C_1v62
+and ff_100C_1v98 (extracted core, code 8, this CI run). The datasheet gives
+the floorplan, ports and rails.
 
 ## Using it
 
@@ -158,9 +168,11 @@ The tools are those of "Getting started". `make typ` is the quick check and
 
 CI (`.ci/run`) installs its Python packages, checks its tools, prints
 `signoff/pending`, runs `make check` and prints the CPU time of all it ran.
-The clean run on commit d9f7d55 took 94 minutes on 8 cores and 507 CPU-minutes
-of user time, against the aim of 30 minutes and 150 CPU-minutes, and ended in
-SIGNOFF OPEN with every planted fault caught (3 of 3, and the core's one).
+The clean run on commit 4a44a12 took 109 minutes on 8 cores and 552
+CPU-minutes of user time, against the aim of 30 minutes and 150 CPU-minutes.
+It caught every planted fault (3 of 3, and the core's one) and ended in
+SIGNOFF FAIL on the slew_match row, which the reference sized again since
+then addresses; no CI run has been made on that change yet.
 The macro bench and the start-up bench take most of it. At each corner the
 macro bench characterises the blocks, searches on the model, and then runs
 side by side a held-code deck (the tank released 3% above its balance, its
