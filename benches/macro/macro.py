@@ -94,7 +94,7 @@ def spine(name, near):
     text, node = "", near
     for section in range(4):
         far = f"{name}_far" if section == 3 else f"{name}_s{section}"
-        text += f"Rspine_{name}{section} {node} {far} 6.25\nCwire_{name}{section} {far} 0 0.05p\nCsink_{name}{section} {far} 0 0.25p\n"
+        text += f"Rspine_{name}{section} {node} {far} {measure.SPINE_SECTION_OHM:g}\nCwire_{name}{section} {far} 0 0.05p\nCsink_{name}{section} {far} 0 0.25p\n"
         node = far
     return text
 

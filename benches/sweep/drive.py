@@ -54,18 +54,6 @@ def netlists(corner, folder):
     return float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
 
 
-def crossing(time, value, level, rising, after):
-    later = time[:-1] >= after
-    if rising:
-        found = np.nonzero(later & (value[:-1] < level) & (value[1:] >= level))[0]
-    else:
-        found = np.nonzero(later & (value[:-1] > level) & (value[1:] <= level))[0]
-    if not len(found):
-        raise measure.MeasureError(f"no crossing after {after:.4g} s")
-    k = found[0]
-    return time[k] + (level - value[k]) / (value[k + 1] - value[k]) * (time[k + 1] - time[k])
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_27C_1v80")
@@ -116,7 +104,10 @@ def main():
     # Edges of the last period at mid-rail, from clk_in's rise
     base = last - PERIOD
     for net, rising in EDGES:
-        figures[f"{net}_{'rise' if rising else 'fall'}_ps"] = (crossing(time, data[net], vdd / 2, rising, base) - base) * 1e12
+        later = [when for when in measure.crossings(time, data[net], vdd / 2, rising) if when >= base]
+        if not later:
+            raise measure.MeasureError(f"{net} does not cross mid-rail in the last period")
+        figures[f"{net}_{'rise' if rising else 'fall'}_ps"] = (later[0] - base) * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
