@@ -2,12 +2,13 @@ sailclock datasheet
 ===================
 
 sailclock drives a 500 MHz clock spine of 1 pF of sinks and 0.2 pF of wire on
-SKY130. On each output edge a transmission gate first ties the spine to a 20 pF
-tank held near VDD/2, and the last buffer stage then finishes the edge from the
-hand-over level. The falling edge returns charge to the tank that the rising
-edge drew from it. A 4-bit trim of the falling window sets the tank's balance,
-and a successive-approximation search against a StrongARM comparator chooses
-the code.
+SKY130. The figures hold for 0.2 pF and 25 Ohm of wire in four RC sections with
+the sinks spread along them, read at the far end. On each output edge a
+transmission gate first ties the spine to a 20 pF tank held near VDD/2, and the
+last buffer stage then finishes the edge from the hand-over level. The falling
+edge returns charge to the tank that the rising edge drew from it. A 4-bit trim
+of the falling window sets the tank's balance, and a successive-approximation
+search against a StrongARM comparator chooses the code.
 
 Every figure here names its run. The pulse generator, its trim and the search
 were rebuilt after the release; the sections "Modes" and "Edge sequence" give
@@ -63,7 +64,9 @@ SystemVerilog on kit cells:
 +-----------+-----------+-----------------------------------------------------------+
 | rst_n     | in        | asynchronous reset, low sets code 8 (1000)                |
 +-----------+-----------+-----------------------------------------------------------+
-| start     | in        | a rising edge while pd is low starts one search           |
+| start     | in        | a rising edge while pd is low starts one search; sampled  |
+|           |           | by cal_clk with no synchroniser, so drive it from the     |
+|           |           | cal_clk domain                                            |
 +-----------+-----------+-----------------------------------------------------------+
 | pd        | in        | the macro's power-down; aborts a search and keeps the code|
 +-----------+-----------+-----------------------------------------------------------+
@@ -94,15 +97,23 @@ Modes
 |             |      | register's clock stopped      |                 |                               |
 +-------------+------+-------------------------------+-----------------+-------------------------------+
 
-Run a search after power-on and whenever the supply or the temperature has
-moved. The search waits RECOVER = 300 cycles of cal_clk after pd falls before
-it starts, because the precharge pulls vmid towards the tank in power-down and
-vmid recovers through the divider: its 125 kOhm Thevenin resistance into the
-4 pF of vmid and its tap gives about 500 ns (computed from the divider's
-values), and 3 us is six of those. A start during that count waits for its
-end, and a start while pd is high is not seen. Note that rst_n clears the
-count, so after a reset that comes within 300 cycles of pd falling you must
-wait out the rest of the count before you start a search.
+Run a search after power-on, after any change of the supply, and whenever the
+temperature has moved by more than 40 C from that of the last search. No run of
+this version measures how far the balance moves with the supply. With
+temperature it moves by about 0.036% of VDD per C: at ss, 1.62 V the untrimmed
+tank at code 8 lies at +1.9% at -40 C and -3.2% at 100 C (worst of six samples
+at each), and the search finds codes 6 and 10 (model bench, the clean
+``.ci/run`` of 4a44a12). After a search the tank lies within 0.9% of mid-rail
+(error stack, same run), so at that rate it leaves the 4% row after about 85 C;
+40 C keeps half of that for the other corners, where no run of this version
+measured the rate. The search waits RECOVER = 300 cycles of cal_clk after pd
+falls before it starts, because the precharge pulls vmid towards the tank in
+power-down and vmid recovers through the divider: its 125 kOhm Thevenin
+resistance into the 4 pF of vmid and its tap gives about 500 ns (computed from
+the divider's values), and 3 us is six of those. A start during that count
+waits for its end, and a start while pd is high is not seen. Note that rst_n
+clears the count, so after a reset that comes within 300 cycles of pd falling
+you must wait out the rest of the count before you start a search.
 
 For each bit from the most significant one, the search sets the trial bit,
 waits, strobes the comparator once and keeps the bit, or clears it when the
@@ -371,19 +382,21 @@ Where the energy goes
 ---------------------
 
 Each block group has its own supply pin, and the macro bench integrates each
-pin's current times the supply over the 20 measured cycles. At typical the
-core (last stage, switch junctions, its wiring and the load) spends 4.14 pJ a
-cycle against the 3.77 pJ that the bound gives for the load and the last
-stage. The gates and their drivers spend 2.12 pJ against the bound's 1.28 pJ,
-and the pulse generator 0.70 pJ against nothing in the bound (macro bench,
-extracted core). Of the pulse generator's energy, the delay line takes
-0.25 pJ, the commands (with the gate drivers' inputs they charge) 0.24 pJ, the
-trim chain 0.09 pJ and the front gate and clock gate 0.12 pJ (``make energy``,
-tt_27C_1v80, code 8, schematic core). The reference of least energy at the
-macro's 147 ps worse edge (P/N 3.8, taper 5, ``make reference``) spends 5.24 pJ, so the macro's saving at typical is
--33.6%. With ideal timing the bound at this slew is about +4% (note:
-Ideal-timing bound of the saving). The drawn core's wiring added about
-0.30 pJ a cycle at typical against the schematic's wire estimates.
+pin's current times the supply over the 20 measured cycles. At typical (the
+run of Results, code 10) the core (last stage, switch junctions, its wiring
+and the load) spends 4.06 pJ a cycle against the 3.77 pJ that the bound gives
+for the load and the last stage; 0.19 pJ of it charges the out rail's
+extracted wiring. The pre-driver, which drives the gates, spends 1.74 pJ
+against the bound's 1.28 pJ for the gates and their drivers, and the pulse
+generator 0.41 pJ against nothing in the bound. Of the pulse generator's
+0.412 pJ, the front gate takes 0.049 pJ, the delay line 0.105 pJ, the trim
+0.074 pJ, and the four command NANDs with the chains' inputs and wires that
+they charge 0.184 pJ (``make energy``, tt_27C_1v80, code 8, extracted core
+with its pre-driver). Against the reference of that run, 5.24 pJ, the macro's
+saving at typical is -19.2%. The reference of least energy at the macro's
+152.1 ps worse edge (P/N 3.8, taper 5, ``make reference``) spends 5.18 pJ, so
+the saving at typical is -20.5% (Results). With ideal timing the bound at this
+slew is about +4% (note: Ideal-timing bound of the saving).
 
 Saving against its bound
 ------------------------
@@ -478,27 +491,31 @@ depending on the corner, and every rising edge's within 0.3 fC. At ss_m40C_1v62 
 window in the edge deck, where the code runs up from code 0 one period at a
 time, and the model takes it as dead.
 
-The model against the transistors (model bench and macro bench, same run):
+The model against the transistors (model bench and macro bench, the clean
+``.ci/run`` of 4a44a12 that Results names; the savings are against that run's
+reference of 5.24 pJ at tt, and the model's saving is the transistors' saving
+plus the model_gap_pp row):
 
 +------------------------------------+-------------+-------------+-------------+-------------+
 | Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +====================================+=============+=============+=============+=============+
-| Untrimmed tank, code 8 (model)     | +0.5%       | -3.4%       | +3.2%       | -1.9%       |
+| Untrimmed tank, code 8 (model),    | -2.85%      | +1.90%      | -3.15%      | -1.34%      |
+| worst of six samples               |             |             |             |             |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Code found (model)                 | 7           | 12          | 6           | 9           |
+| Code found (model), nominal        | 10          | 6           | 10          | 9           |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Tank after calibration (model),    | -2.2%       | -0.8%       | -1.4%       | -0.1%       |
+| Tank after calibration (model),    | +0.06%      | -0.30%      | -0.13%      | +0.01%      |
 | nominal                            |             |             |             |             |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Same, five mismatch samples        | -1.6 to     | -0.8 to     | -1.6 to     | -1.4 to     |
-| (tank_calibrated)                  | -0.5%       | 0.0%        | +0.1%       | -0.4%       |
+| Same, five mismatch samples        | -0.85 to    | -0.03 to    | -0.72 to    | -0.42 to    |
+| (tank_calibrated)                  | +0.51%      | +0.65%      | +0.79%      | +0.37%      |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Code and tank on transistors       | 7, -2.5%    | 12, -0.5%   | 6, -1.5%    | 9, -0.2%    |
+| Code and tank on transistors       | 10, +0.11%  | 6, +0.12%   | 10, +0.10%  | 9, -0.73%   |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Saving, model and transistors      | -33.5%,     | -29.8%,     | -33.4%,     | -30.5%,     |
-|                                    | -33.6%      | -30.3%      | -33.2%      | -30.4%      |
+| Saving, model and transistors      | -19.4%,     | -19.8%,     | -18.2%,     | -18.7%,     |
+|                                    | -19.2%      | -19.7%      | -17.9%      | -18.6%      |
 +------------------------------------+-------------+-------------+-------------+-------------+
-| Model less transistors             | +0.2 pp     | +0.6 pp     | -0.3 pp     | -0.0 pp     |
+| Model less transistors             | -0.26 pp    | -0.11 pp    | -0.23 pp    | -0.10 pp    |
 | (model_gap_pp)                     |             |             |             |             |
 +------------------------------------+-------------+-------------+-------------+-------------+
 

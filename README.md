@@ -1,13 +1,15 @@
 # sailclock
 
 sailclock is a switched-capacitor quasi-adiabatic clock driver macro for 500 MHz
-clock spines on SKY130 (1.62 to 1.98 V, -40 to 100 C). It drives a spine of
-1 pF of sinks and 0.2 pF of wire. On each output edge a transmission gate first
-ties the spine to a 20 pF tank held near VDD/2, and only then does the last
-buffer stage finish the edge, so the supply delivers only the part of the swing
-above the hand-over level. A 4-bit trim of the falling-edge window balances the
-tank at mid-rail. A StrongARM comparator and a successive-approximation search
-set the trim, and precharge switches hold the tank at mid-rail in power-down.
+clock spines on SKY130 (1.62 to 1.98 V, -40 to 100 C). It drives a spine of 1 pF
+of sinks and 0.2 pF of wire. The figures hold for 0.2 pF and 25 Ohm of wire in
+four RC sections with the sinks spread along them, read at the far end. On each
+output edge a transmission gate first ties the spine to a 20 pF tank held near
+VDD/2, and only then does the last buffer stage finish the edge, so the supply
+delivers only the part of the swing above the hand-over level. A 4-bit trim of
+the falling-edge window balances the tank at mid-rail. A StrongARM comparator
+and a successive-approximation search set the trim, and precharge switches hold
+the tank at mid-rail in power-down.
 
 **Known issues.** The macro spends more energy a cycle than the plain
 reference driver it is measured against (the saving row is unmet, and out of
