@@ -102,18 +102,18 @@ temperature has moved by more than 40 C from that of the last search. No run of
 this version measures how far the balance moves with the supply. With
 temperature it moves by about 0.036% of VDD per C: at ss, 1.62 V the untrimmed
 tank at code 8 lies at +1.9% at -40 C and -3.2% at 100 C (worst of six samples
-at each), and the search finds codes 6 and 10 (model bench, the clean
-``.ci/run`` of 4a44a12). After a search the tank lies within 0.9% of mid-rail
-(error stack, same run), so at that rate it leaves the 4% row after about 85 C;
-40 C keeps half of that for the other corners, where no run of this version
-measured the rate. The search waits RECOVER = 300 cycles of cal_clk after pd
-falls before it starts, because the precharge pulls vmid towards the tank in
-power-down and vmid recovers through the divider: its 125 kOhm Thevenin
-resistance into the 4 pF of vmid and its tap gives about 500 ns (computed from
-the divider's values), and 3 us is six of those. A start during that count
-waits for its end, and a start while pd is high is not seen. Note that rst_n
-clears the count, so after a reset that comes within 300 cycles of pd falling
-you must wait out the rest of the count before you start a search.
+at each; model bench, the clean ``.ci/run`` of 4a44a12). After a search the
+tank lies within 0.9% of mid-rail (error stack, same run), so at that rate it
+leaves the 4% row after about 85 C; 40 C keeps half of that for the other
+corners, where no run of this version measured the rate. The search waits
+RECOVER = 300 cycles of cal_clk after pd falls before it starts, because the
+precharge pulls vmid towards the tank in power-down and vmid recovers through
+the divider: its 125 kOhm Thevenin resistance into the 4 pF of vmid and its tap
+gives about 500 ns (computed from the divider's values), and 3 us is six of
+those. A start during that count waits for its end, and a start while pd is
+high is not seen. Note that rst_n clears the count, so after a reset that comes
+within 300 cycles of pd falling you must wait out the rest of the count before
+you start a search.
 
 For each bit from the most significant one, the search sets the trial bit,
 waits, strobes the comparator once and keeps the bit, or clears it when the
@@ -382,21 +382,19 @@ Where the energy goes
 ---------------------
 
 Each block group has its own supply pin, and the macro bench integrates each
-pin's current times the supply over the 20 measured cycles. At typical (the
-run of Results, code 10) the core (last stage, switch junctions, its wiring
-and the load) spends 4.06 pJ a cycle against the 3.77 pJ that the bound gives
-for the load and the last stage; 0.19 pJ of it charges the out rail's
-extracted wiring. The pre-driver, which drives the gates, spends 1.74 pJ
+pin's current times the supply over the 20 measured cycles. At typical (the run
+of Results, code 10) the core (last stage, switch junctions, its wiring and the
+load) spends 4.06 pJ a cycle against the 3.77 pJ that the bound gives for the
+load and the last stage. The pre-driver, which drives the gates, spends 1.74 pJ
 against the bound's 1.28 pJ for the gates and their drivers, and the pulse
 generator 0.41 pJ against nothing in the bound. Of the pulse generator's
 0.412 pJ, the front gate takes 0.049 pJ, the delay line 0.105 pJ, the trim
 0.074 pJ, and the four command NANDs with the chains' inputs and wires that
-they charge 0.184 pJ (``make energy``, tt_27C_1v80, code 8, extracted core
-with its pre-driver). Against the reference of that run, 5.24 pJ, the macro's
-saving at typical is -19.2%. The reference of least energy at the macro's
-152.1 ps worse edge (P/N 3.8, taper 5, ``make reference``) spends 5.18 pJ, so
-the saving at typical is -20.5% (Results). With ideal timing the bound at this
-slew is about +4% (note: Ideal-timing bound of the saving).
+they charge 0.184 pJ (``make energy``, tt_27C_1v80, code 8, extracted core with
+its pre-driver). The saving at typical is -19.2% against that run's reference
+and -20.5% against the reference sized again for the macro's 152.1 ps
+(Results). With ideal timing the bound at this slew is about +4% (note:
+Ideal-timing bound of the saving).
 
 Saving against its bound
 ------------------------
@@ -491,10 +489,10 @@ depending on the corner, and every rising edge's within 0.3 fC. At ss_m40C_1v62 
 window in the edge deck, where the code runs up from code 0 one period at a
 time, and the model takes it as dead.
 
-The model against the transistors (model bench and macro bench, the clean
-``.ci/run`` of 4a44a12 that Results names; the savings are against that run's
-reference of 5.24 pJ at tt, and the model's saving is the transistors' saving
-plus the model_gap_pp row):
+The model against the transistors (model bench, and macro bench on the
+extracted core, in the clean ``.ci/run`` of 4a44a12 that Results names; the
+savings are against that run's reference of 5.24 pJ at tt, and the model's
+saving is the transistors' saving plus the model_gap_pp row):
 
 +------------------------------------+-------------+-------------+-------------+-------------+
 | Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
