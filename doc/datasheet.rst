@@ -98,14 +98,17 @@ Modes
 +-------------+------+-------------------------------+-----------------+-------------------------------+
 
 Run a search after power-on, after any change of the supply, and whenever the
-temperature has moved by more than 40 C from that of the last search. No run of
+temperature has moved by more than 20 C from that of the last search. No run of
 this version measures how far the balance moves with the supply. With
-temperature it moves by about 0.036% of VDD per C: at ss, 1.62 V the untrimmed
-tank at code 8 lies at +1.9% at -40 C and -3.2% at 100 C (worst of six samples
-at each; model bench, the clean ``.ci/run`` of 4a44a12). After a search the
-tank lies within 0.9% of mid-rail (error stack, same run), so at that rate it
-leaves the 4% row after about 85 C; 40 C keeps half of that for the other
-corners, where no run of this version measured the rate. The search waits
+temperature the untrimmed tank at code 8 moves by up to 0.087% of VDD per C at
+ss, 1.62 V: from +13.3% at -40 C to +1.1% at 100 C in the mismatch sample of
+seed 2, run with the same seed at both, and from +1.9% to -3.2% (0.036% per
+C) with no mismatch; the other four samples move by 0.037 to 0.049% per C
+(model bench, the clean ``.ci/run`` of 2c29baa, whose figures with no mismatch
+equal those of 4a44a12). After a search the tank lies within 0.9% of
+mid-rail (error stack, same run), so at the worst rate it leaves the 4% row
+after about 36 C; 20 C uses 1.7% of the 3.1% left and keeps the rest for the
+other corners, where no run of this version measured the rate. The search waits
 RECOVER = 300 cycles of cal_clk after pd falls before it starts, because the
 precharge pulls vmid towards the tank in power-down and vmid recovers through
 the divider: its 125 kOhm Thevenin resistance into the 4 pF of vmid and its tap
@@ -498,7 +501,7 @@ saving is the transistors' saving plus the model_gap_pp row):
 | Figure                             | tt_27C_1v80 | ss_m40C_1v62| ss_100C_1v62| ff_100C_1v98|
 +====================================+=============+=============+=============+=============+
 | Untrimmed tank, code 8 (model),    | -2.85%      | +1.90%      | -3.15%      | -1.34%      |
-| worst of six samples               |             |             |             |             |
+| nominal                            |             |             |             |             |
 +------------------------------------+-------------+-------------+-------------+-------------+
 | Code found (model), nominal        | 10          | 6           | 10          | 9           |
 +------------------------------------+-------------+-------------+-------------+-------------+

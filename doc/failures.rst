@@ -761,3 +761,14 @@ start each rising edge earlier. The reference was sized again for 152.1 ps
 152.0 ps in the macro bench's reference deck at tt, run alone, and it spends
 5.18 pJ a cycle against 5.24 pJ before. The reference must be sized again
 whenever the macro's slew at typical moves by more than a few picoseconds.
+
+Re-search rule read from the nominal tank only
+----------------------------------------------
+
+The datasheet's first rule was to search again after 40 C of temperature. It
+was taken from the untrimmed tank at code 8 with no mismatch at ss, 1.62 V
+(+1.9% at -40 C, -3.2% at 100 C, 0.036% of VDD per C), and it called those
+figures the worst of six samples, which they are not. In the clean CI run of
+2c29baa the mismatch sample of seed 2 moves from +13.3% to +1.1% over the same
+range, 0.087% per C, which with the 0.9% error stack leaves the 4% row after
+about 36 C (model bench). The rule is now 20 C, taken from the worst sample.
