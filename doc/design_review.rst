@@ -290,3 +290,10 @@ review.
      - The core's configuration (DRC, LVS, area); core_slew and the macro
        rows on the extracted core
      - yes
+   * - R36
+     - The datasheet's 20 C re-search interval rested on the ss, 1.62 V rate
+       alone and does not hold at ff, 1.98 V, cold
+     - The interval is withdrawn: search after any change of supply or
+       temperature
+     - Datasheet, Modes
+     - yes

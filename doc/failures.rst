@@ -771,4 +771,5 @@ was taken from the untrimmed tank at code 8 with no mismatch at ss, 1.62 V
 figures the worst of six samples, which they are not. In the clean CI run of
 2c29baa the mismatch sample of seed 2 moves from +13.3% to +1.1% over the same
 range, 0.087% per C, which with the 0.9% error stack leaves the 4% row after
-about 36 C (model bench). The rule is now 20 C, taken from the worst sample.
+about 36 C (model bench). The rule then became 20 C from that sample, and was
+later withdrawn (design review, R36).
