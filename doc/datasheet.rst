@@ -98,18 +98,14 @@ Modes
 +-------------+------+-------------------------------+-----------------+-------------------------------+
 
 Run a search after power-on and after any change of the supply or the
-temperature. No run of this version measures how far the balance moves with
-the supply. With temperature the untrimmed tank at code 8 moves by up to
-0.087% of VDD per C at ss, 1.62 V: from +13.3% at -40 C to +1.1% at 100 C in
-the mismatch sample of seed 2, run with the same seed at both, and from +1.9%
-to -3.2% (0.036% per C) with no mismatch; the other four samples move by 0.037
-to 0.049% per C (model bench, the clean ``.ci/run`` of 2c29baa, whose figures
-with no mismatch equal those of 4a44a12). No bench of this version measures the
-rate at the other corners; runs made to review this paragraph found it faster
-with fast transistors at 1.98 V near -40 C, where a move of 20 C took a
-calibrated tank outside the 4% band, so the datasheet gives no temperature
-interval. The search waits
-RECOVER = 300 cycles of cal_clk after pd falls before it starts, because the
+temperature. No bench of this version measures how far the balance moves with
+the supply, nor with temperature except at ss, 1.62 V, where the untrimmed tank
+at code 8 moves by up to 0.087% of VDD per C (mismatch sample of seed 2, +13.3%
+at -40 C to +1.1% at 100 C; model bench, the clean ``.ci/run`` of 2c29baa).
+Runs made to review this paragraph, of the whole macro on transistors with the
+extracted core, found it faster with fast transistors at 1.98 V near -40 C,
+where a move of 20 C took a calibrated tank outside the 4% band. The search
+waits RECOVER = 300 cycles of cal_clk after pd falls before it starts, because the
 precharge pulls vmid towards the tank in power-down and vmid recovers through
 the divider: its 125 kOhm Thevenin resistance into the 4 pF of vmid and its tap
 gives about 500 ns (computed from the divider's values), and 3 us is six of
